@@ -1,0 +1,37 @@
+quietrail noise: output noise at 3 mA, 10 kHz to 10 MHz
+.include cells/qr_ldo.spice
+
+vdd vdd 0 {vdd}
+vref vr 0 1.0 ac 1
+rsrc vr vref 10k
+xdut vdd 0 vref out qr_ldo
+
+* sink that cannot pull below ground, 1 V on iset is 1 A
+vload iset 0 3m
+bload out 0 i=v(iset)*tanh(v(out)/0.1)
+cl out 0 100p
+
+* reference filter charged, output in regulation
+.nodeset v(xdut.xopen.reff)=1.0 v(out)=1.2
+
+.control
+* a failed op falls back to a transient long enough to charge the reference filter
+optran 1 1 1 1u 2m 0
+
+op
+let tail = v(xdut.xopen.xcore.xota.tail)
+let vrs = v(xdut.xopen.xcore.xbias.rs)*1000
+echo "tail_v = $&tail"
+echo "vrs_mv = $&vrs"
+
+noise v(out) vref dec 50 10k 10meg
+setplot noise2
+let vn = onoise_total*1e6
+echo "vn_uvrms = $&vn"
+
+noise v(out) vref lin 1 100k 100k
+setplot noise3
+let vd = onoise_spectrum*1e9
+echo "vn100k_nv = $&vd"
+.endc
+.end

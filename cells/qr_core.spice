@@ -1,0 +1,7 @@
+.include qr_bias.spice
+.include qr_ota.spice
+
+.subckt qr_core VDD VSS REF FB GATE
+xbias VDD VSS NB qr_bias
+xota VDD VSS REF FB GATE NB qr_ota
+.ends

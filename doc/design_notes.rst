@@ -1,0 +1,76 @@
+Design notes
+============
+
+Each failure met while building the regulator is kept here with its cause and
+its fix. Figures come from schematic simulations of the named bench.
+
+Bias reference
+--------------
+
+Rs from the weak-inversion formula
+   The first Rs, sized from n UT ln K, gave 7.96 uA instead of 5 uA. The
+   multiplier devices run in moderate inversion, where the voltage across Rs
+   is larger than n UT ln K (87 mV at tt against about 70 mV). Rs was then
+   set by simulation to 17.4 kOhm (67 squares of rppd, four bends).
+
+Tail copy short at a 0.2 V drain
+   With 2 um long units, a tail copy with its drain at 0.2 V carried only 93
+   to 95 % of the branch current at ss_cold, against a diode at 0.7 to 0.8 V.
+   The cause is DIBL and channel-length modulation, not loss of saturation.
+   The unit was lengthened to 6 um (97.4 % at ss_cold).
+
+Unit on the knee at hot corners
+   A 40/8 unit had a saturation voltage of 0.14 V at ss_cold and 0.20 V at
+   the hot corners, so a copy at 0.2 V sat on the knee there. The unit is
+   now 60/6, with 0.116 V at ss_cold and 0.17 to 0.18 V hot.
+
+Start-up sense too weak
+   After the unit change a one-finger sense device left the sense node at
+   39 mV at ff_cold, only twice the pull-up current. Two unit fingers bring
+   it to 6 to 12 mV.
+
+Start-up not visible to .op
+   An operating point lands on the running state even with the injection
+   device removed, so .op proves nothing about the start-up. The start-up is
+   shown by the transient from 0 V. Without injection the hot corners still
+   start on junction leakage, after 95 us (ff_hot) and 0.61 ms (ss_hot), so
+   the output at 1 ms alone would pass a broken start-up. The rows
+   ``bias_start_20u`` and ``bias_settled_1m`` hold the voltage across Rs at
+   20 us and at 1 ms.
+
+Regulation loop
+---------------
+
+Loop sign invisible to the operating point
+   With REF and FB swapped at the pair, the dc bench still reported
+   1.199 V at tt: the operating point of a loop with the wrong sign is an
+   unstable equilibrium that .op finds all the same. The ota bench sweeps FB
+   and holds the polarity in ``ota_polarity``, and the planted fault
+   ``swapped_pair_inputs`` checks that row.
+
+Benches
+-------
+
+Operating points falling back to a short transient
+   In the mismatch runs of the dc bench, a few operating points at ss_cold
+   and ff_cold reported 0.64 V or even negative outputs. With reltol = 1e-4
+   Newton's method failed on the kit's r3_cmc resistors of the divider, and
+   gmin and source stepping failed after it. ngspice then took its default
+   10 us transient operating point, which leaves the 75 to 120 us reference
+   filter barely charged (REFF at 0.16 V). The options now keep the default
+   reltol, the decks set nodes REFF and OUT with .nodeset, and a failed
+   operating point falls back to a 2 ms transient (``optran``) that charges
+   the filter fully. The first point of a .dc sweep ignores .nodeset, so the
+   line and load grid is run as separate operating points. No mismatch run
+   now falls back to the transient.
+
+Load sink below ground
+   An ideal current sink on OUT lets Newton's method drive the output
+   tens of volts negative during iteration. The load is a sink of the set
+   current times tanh(V(OUT) / 0.1 V), which is exact above 0.5 V and cannot
+   pull below ground.
+
+Noise analysis aborted
+   The noise bench stopped with "too many iterations" while the reference
+   source had no AC value. The reference source now carries AC 1, which
+   names it as the noise input.
