@@ -28,7 +28,8 @@ outside through 10 kOhm and is filtered on chip.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/quietrail.toml` on the
+Every figure below comes from `signoff run signoff/quietrail.toml` (run of
+2026-12-25) on the
 schematic (estimated wire loads, no layout yet), at the five corners of the
 specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C),
 ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 105 C), with the passives at their
@@ -40,15 +41,15 @@ matching worst or best case. The worst corner is named.
 | Output at 3 mA | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 V | schematic |
 | Lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1968 V | ss_cold | | schematic |
 | Highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2061 V | ff_hot | | schematic |
-| Output noise, 10 kHz to 10 MHz, 3 mA | <= 200 uVrms (stretch 120) | 45.4 uVrms | ff_hot | 33.8 to 45.4 uVrms | schematic |
-| PSRR at DC, 3 mA | >= 50 dB | 63.9 dB | ss_hot | 63.9 to 71.2 dB | schematic |
+| Output noise, 10 kHz to 10 MHz, 3 mA | <= 200 uVrms (stretch 120) | 45.5 uVrms | ff_hot | 33.8 to 45.5 uVrms | schematic |
+| PSRR at DC, 3 mA | >= 50 dB | 63.8 dB | ss_hot | 63.8 to 71.1 dB | schematic |
 | PSRR at 100 kHz, 3 mA | >= 20 dB (stretch 26) | 26.1 dB | ss_hot | 26.1 to 30.2 dB | schematic |
-| Phase margin, 50 uA to 3 mA | >= 50 deg | 65.2 deg | ff_hot, 50 uA | 65.2 to 99.4 deg | schematic |
-| Phase margin, no load | >= 45 deg | 60.6 deg | ff_hot | 60.6 to 76.3 deg | schematic |
+| Phase margin, 50 uA to 3 mA | >= 50 deg | 64.5 deg | ff_hot, 50 uA | 64.5 to 99.4 deg | schematic |
+| Phase margin, no load | >= 45 deg | 59.7 deg | ff_hot | 59.7 to 75.4 deg | schematic |
 | Loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot | 2.14 to 3.42 MHz | schematic |
 | Output 1 ms after a 10 us supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 V | schematic |
-| Quiescent current, no load | <= 300 uA | 180.9 uA | tt | | schematic |
-| Undershoot, 0.3 to 3 mA in 1 us | <= 100 mV | 26.8 mV | ss_hot | 14.3 to 26.8 mV | schematic |
+| Quiescent current, no load | <= 300 uA | 173.9 uA | tt | | schematic |
+| Undershoot, 0.3 to 3 mA in 1 us | <= 100 mV | 27.0 mV | ss_hot | 14.4 to 27.0 mV | schematic |
 | Reference filter time constant | <= 140 us | 119 us | ss_cold | 42 to 119 us | schematic |
 | V(Rs) / T at 20 us and at 1 ms | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 uV/K | schematic |
 | First-stage polarity, GATE rise for FB 0.96 to 1.04 V | >= 0.5 V | 1.28 V | ss_hot | 1.28 to 1.56 V | schematic |
