@@ -41,6 +41,14 @@ Start-up not visible to .op
 Regulation loop
 ---------------
 
+Divider current over its budget
+   Six rppd units of 2 um by 10 um give 1.33 kOhm each by the kit's sheet
+   and end resistance (``design/size.py``), so the divider would carry
+   150.7 uA at tt, above the 100 to 150 uA that the plan gives it. The units
+   are 10.5 um long: 1.39 kOhm each and 144 uA, which keeps the no-load
+   phase margin at 59.7 degrees at ff_hot (``phase_margin_noload``, run of
+   2026-12-25, schematic).
+
 Loop sign invisible to the operating point
    With REF and FB swapped at the pair, the dc bench still reported
    1.199 V at tt: the operating point of a loop with the wrong sign is an
