@@ -6,6 +6,9 @@ circuit existed by reviewers who had only the specification and the plan. They
 worked concrete cases by hand and reported only faults they could show. A second
 reading of the plan and the specification added the start-up case S1. Each
 finding below is held by a test or a signoff row, named in the last column.
+Simulated figures in the Fix column come from ``signoff run
+signoff/quietrail.toml`` (run of 2026-12-25) on the schematic; the figures of
+the Failing case column are the reviewers' hand estimates of the plan.
 
 .. list-table::
    :header-rows: 1
