@@ -29,8 +29,8 @@ outside through 10 kOhm and is filtered on chip.
 ## Results
 
 Every figure below comes from `signoff run signoff/quietrail.toml` (run of
-2026-12-25) on the
-schematic (estimated wire loads, no layout yet), at the five corners of the
+2026-12-25) on the schematic (estimated wire loads, no layout yet), at the
+five corners of the
 specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C),
 ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 105 C), with the passives at their
 matching worst or best case. The worst corner is named.
