@@ -1,18 +1,37 @@
-PYTHON ?= python3
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/quietrail.toml
 BENCHES := dc noise psrr loop startup loadstep ota
 B ?= dc
 C ?= tt
 
-.PHONY: all tables sizes characterise check test signoff sim clean
+.PHONY: all venv tables sizes layout plot-layout characterise check test signoff sim clean
 
-all: tables sizes characterise
+all: tables sizes layout characterise
 
-tables:
+# pinned packages in a project venv, so only the system's Python is needed
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+tables: venv
 	$(PYTHON) design/gmid.py
 
 sizes: tables
 	$(PYTHON) design/size.py
+
+layout: build/layout/qr_core.gds
+
+build/layout/qr_core.gds: layout/core.py layout/pcell.py | venv
+	$(PYTHON) layout/core.py $@
+
+# the png is committed and not rebuilt by ci
+plot-layout: layout
+	$(PYTHON) layout/plot.py build/layout/qr_core.gds doc/qr_core_layout.png
 
 # every bench once at the typical corner, then the table of rows
 characterise:
@@ -20,7 +39,7 @@ characterise:
 
 check: test signoff
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -31,6 +50,10 @@ signoff:
 
 sim:
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+.PHONY: rules
+rules: venv
+	$(PYTHON) layout/rules.py build/layout/qr_core.gds
 
 clean:
 	rm -rf build

@@ -20,8 +20,8 @@ optran 1 1 1 1u 2m 0
 
 op
 let vout = v(out)
-let tail = v(xdut.xopen.xcore.xota.tail)
-let vrs = v(xdut.xopen.xcore.xbias.rs)*1000
+let tail = v(xdut.xopen.xcore.tail)
+let vrs = v(xdut.xopen.xcore.rs)*1000
 echo "vout_v = $&vout"
 echo "tail_v = $&tail"
 echo "vrs_mv = $&vrs"

@@ -18,14 +18,14 @@ cl out 0 100p
 * a failed op falls back to a transient long enough to charge the reference filter
 optran 1 1 1 1u 2m 0
 
-save v(out) v(xdut.xopen.xcore.xota.tail) v(xdut.xopen.xcore.xbias.rs)
+save v(out) v(xdut.xopen.xcore.tail) v(xdut.xopen.xcore.rs)
 tran 10n 100u
 meas tran vlight avg v(out) from=15u to=20u
 meas tran vdip min v(out) from=20u to=60u
 meas tran vpeak max v(out) from=60u to=100u
 meas tran vheavy avg v(out) from=55u to=60u
-meas tran tail_end find v(xdut.xopen.xcore.xota.tail) at=100u
-meas tran vrs_end find v(xdut.xopen.xcore.xbias.rs) at=100u
+meas tran tail_end find v(xdut.xopen.xcore.tail) at=100u
+meas tran vrs_end find v(xdut.xopen.xcore.rs) at=100u
 let under = (vlight - vdip)*1000
 let over = (vpeak - vheavy)*1000
 let vrsmv = vrs_end*1000

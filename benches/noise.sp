@@ -11,6 +11,9 @@ vload iset 0 3m
 bload out 0 i=v(iset)*tanh(v(out)/0.1)
 cl out 0 100p
 
+* junction temperature in kelvin, for v(rs) per kelvin
+bkelvin kelvin 0 v=temper+273.15
+
 * reference filter charged, output in regulation
 .nodeset v(xdut.xopen.reff)=1.0 v(out)=1.2
 
@@ -18,11 +21,16 @@ cl out 0 100p
 * a failed op falls back to a transient long enough to charge the reference filter
 optran 1 1 1 1u 2m 0
 
+* operating point held, so a dead bias cannot pass as a quiet output
 op
-let tail = v(xdut.xopen.xcore.xota.tail)
-let vrs = v(xdut.xopen.xcore.xbias.rs)*1000
+let vop = v(out)
+let tail = v(xdut.xopen.xcore.tail)
+let vrs = v(xdut.xopen.xcore.rs)*1000
+let vrsk = v(xdut.xopen.xcore.rs)/v(kelvin)*1e6
+echo "vout_op_v = $&vop"
 echo "tail_v = $&tail"
 echo "vrs_mv = $&vrs"
+echo "vrs_uv_k = $&vrsk"
 
 noise v(out) vref dec 50 10k 10meg
 setplot noise2

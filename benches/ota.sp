@@ -11,8 +11,8 @@ vout out 0 1.2
 
 .control
 op
-let tail = v(xcore.xota.tail)
-let vrs = v(xcore.xbias.rs)*1000
+let tail = v(xcore.tail)
+let vrs = v(xcore.rs)*1000
 echo "tail_v = $&tail"
 echo "vrs_mv = $&vrs"
 

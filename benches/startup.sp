@@ -11,14 +11,14 @@ cl out 0 100p
 bkelvin kelvin 0 v=temper+273.15
 
 .control
-save v(out) i(vdd) v(kelvin) v(xdut.xopen.reff) v(xdut.xopen.xcore.xota.tail) v(xdut.xopen.xcore.xbias.rs)
+save v(out) i(vdd) v(kelvin) v(xdut.xopen.reff) v(xdut.xopen.xcore.tail) v(xdut.xopen.xcore.rs)
 tran 0.1u 1m 0 1u uic
-let vrs = v(xdut.xopen.xcore.xbias.rs)
+let vrs = v(xdut.xopen.xcore.rs)
 let reff = v(xdut.xopen.reff)
 
 meas tran vout_end find v(out) at=1m
 meas tran idd_end avg i(vdd) from=950u to=1m
-meas tran tail_end find v(xdut.xopen.xcore.xota.tail) at=1m
+meas tran tail_end find v(xdut.xopen.xcore.tail) at=1m
 meas tran vrs_20u find vrs at=20u
 meas tran vrs_end find vrs at=1m
 let vrs_90 = 0.9*vrs_end

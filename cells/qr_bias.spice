@@ -1,19 +1,19 @@
-.subckt qr_bias VDD VSS NB
+.subckt qr_bias VDD VSS NB RS
 
 * beta multiplier, K = 8
 * every multiplier nmos is one unit 60/6 (ng=6) in moderate inversion, vdsat 0.12 V at ss_cold.
 * the first-stage tail repeats this unit four times and must stay saturated at a 0.2 V drain.
 xm1 NB NB VSS VSS sg13_hv_nmos w=60u l=6u ng=6
-xm2a pb NB rs VSS sg13_hv_nmos w=60u l=6u ng=6
-xm2b pb NB rs VSS sg13_hv_nmos w=60u l=6u ng=6
-xm2c pb NB rs VSS sg13_hv_nmos w=60u l=6u ng=6
-xm2d pb NB rs VSS sg13_hv_nmos w=60u l=6u ng=6
-xm2e pb NB rs VSS sg13_hv_nmos w=60u l=6u ng=6
-xm2f pb NB rs VSS sg13_hv_nmos w=60u l=6u ng=6
-xm2g pb NB rs VSS sg13_hv_nmos w=60u l=6u ng=6
-xm2h pb NB rs VSS sg13_hv_nmos w=60u l=6u ng=6
+xm2a pb NB RS VSS sg13_hv_nmos w=60u l=6u ng=6
+xm2b pb NB RS VSS sg13_hv_nmos w=60u l=6u ng=6
+xm2c pb NB RS VSS sg13_hv_nmos w=60u l=6u ng=6
+xm2d pb NB RS VSS sg13_hv_nmos w=60u l=6u ng=6
+xm2e pb NB RS VSS sg13_hv_nmos w=60u l=6u ng=6
+xm2f pb NB RS VSS sg13_hv_nmos w=60u l=6u ng=6
+xm2g pb NB RS VSS sg13_hv_nmos w=60u l=6u ng=6
+xm2h pb NB RS VSS sg13_hv_nmos w=60u l=6u ng=6
 * 67 squares over four bends plus two 35 Ohm heads (17.4 kOhm) set 5 uA at tt
-xrs rs VSS VSS rppd w=1u l=12.45u b=4
+xrs RS VSS VSS rppd w=1u l=12.45u b=4
 
 * pmos mirror, long for 0.3 % branch change over the supply range
 xm3 pb pb VDD VDD sg13_hv_pmos w=20u l=6u ng=2

@@ -2,7 +2,7 @@
 xrcf VREF REFF VSS qr_rcf
 xcore VDD VSS REFF FBI GATE qr_core
 xpass VDD GATE OUT qr_pass
-xmiller OUT GATE qr_miller
+xmiller OUT GATE VSS qr_miller
 xfb OUT FBO VSS qr_fb
 
 * estimated wire loads

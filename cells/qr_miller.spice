@@ -1,5 +1,4 @@
-.subckt qr_miller OUT GATE
+.subckt qr_miller OUT GATE VSS
 xcc OUT mid cap_cmim w=77u l=77u    ; 8.9 pF, gm1 / (2 pi 1.2 cc) near 2.7 MHz
-* the rppd body goes to the global substrate node 0, because the block has no VSS port
-xrz mid GATE 0 rppd w=2u l=20u      ; 2.6 kOhm, zero above the crossover and below 1 / (beta gm1)
+xrz mid GATE VSS rppd w=2u l=20u    ; 2.6 kOhm, zero above the crossover and below 1 / (beta gm1)
 .ends

@@ -106,3 +106,99 @@ the Failing case column are the reviewers' hand estimates of the plan.
        value is 274 to 320 uV/K over the corners, and a 0.1 uA bias reads
        below 10 uV/K.
      - ``bias_start_20u`` and ``bias_settled_1m`` at every corner
+
+Second round
+------------
+
+The first circuit was read as netlists, decks and waveforms, and the plan's
+sections on the drawn core, the error budget and the model were read against
+the specification and the sign-off tool's manual. The findings below were
+fixed in the plan before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R10
+     - high
+     - The extracted core is one flat netlist, and a probe through qr_ldo
+       such as ``v(xdut.xopen.xcore.xota.tail)`` names no vector once it is
+       extracted, so every whole-regulator run would be void.
+     - qr_ota brings its tail out as port TAIL and qr_bias its Rs node as
+       port RS. qr_core wires them to its own nets ``tail`` and ``rs``, the
+       layout labels ``tail``, ``rs`` and ``NB`` in its top cell, and every
+       bench probes ``v(xdut.xopen.xcore.tail)`` and
+       ``v(xdut.xopen.xcore.rs)``.
+     - every whole-regulator bench of ``signoff/quietrail.toml`` on the
+       extracted core
+   * - R11
+     - high
+     - The planted fault ``swapped_pair_inputs`` patched only the schematic,
+       which the benches no longer simulate once qr_core has its layout, so
+       it would go uncaught.
+     - The patch also swaps the pair's gate straps in ``layout/core.py``, and
+       the fault's build step remakes the GDS.
+     - the fault ``swapped_pair_inputs`` on ``ota_polarity``
+   * - R12
+     - medium
+     - A pair finger moved out of the centroid but still wired to its own
+       device passes LVS and moves no figure, because the kit's mismatch is
+       random per device. A tie ring opened by a few microns leaves every N+
+       point within 20 um of a tie.
+     - The layout fault is a finger of the FB device whose drain is strapped
+       to GATE, which LVS sees as 9 fingers against 7.
+     - the fault ``pair_finger_strapped`` on ``lvs`` in
+       ``signoff/quietrail_core.toml``
+   * - R13
+     - medium
+     - A circuit fault cannot fail the model's error row, because the model
+       takes its parameters from the same faulted blocks.
+     - The model bench prints its own UGF and PSRR at 100 kHz, held by rows
+       at 1.5 MHz and 20 dB, and the circuit fault is aimed at one of them.
+     - not built yet, listed in ``signoff/pending`` (``model``,
+       ``model_fault``)
+   * - R14
+     - low
+     - A start-up inject NMOS placed in the PMOS n-well extracts as a well
+       tie, so the extracted core would lose its start-up pull-down.
+     - The inject device sits in the NMOS unit array beside the sense
+       device, inside the substrate-tie ring.
+     - LVS of qr_core; ``core_startup`` in 30 samples at every corner
+   * - R15
+     - medium
+     - The noise, psrr and loop benches start from .op and print the bias
+       figures without holding them. An operating point in the dead bias
+       state reads a quiet output and passes.
+     - Each of these benches holds its output at the operating point within
+       1.176 to 1.224 V and the voltage across Rs within 230 to 370 uV/K.
+     - ``noise_op_out``, ``noise_op_bias``, ``psrr_op_out``,
+       ``psrr_op_bias``, ``loop_op_out`` and ``loop_op_bias`` at every
+       corner
+   * - R16
+     - low
+     - Rz's rppd body in qr_miller was tied to the global node 0, a hidden
+       connection that a drawn top level or another ground would not see.
+     - qr_miller has a VSS port like the other blocks.
+     - the dc and loop benches
+   * - R17
+     - low
+     - ``make check`` stopped on a missing pytest on a machine with only the
+       system's Python.
+     - ``requirements.txt`` pins the packages, and the Makefile installs them
+       into ``build/venv`` before it uses them. ``.ci/run`` calls the same
+       targets.
+     - ``.ci/run`` in a fresh clone with an empty HOME
+   * - R18
+     - low
+     - Above the crossover the supply reaches the output with slight gain
+       (about -1.5 dB near 20 MHz), which no row covers.
+     - Not a fault of the design. The psrr bench prints the worst rejection
+       (``worst_db``) and its frequency (``worst_mhz``), and the datasheet
+       will show the whole curve.
+     - the psrr bench's figures; the datasheet is listed in
+       ``signoff/pending``
