@@ -6,7 +6,7 @@ BENCHES := dc noise psrr loop startup loadstep ota
 B ?= dc
 C ?= tt
 
-.PHONY: all venv tables sizes layout plot-layout characterise check test signoff sim clean
+.PHONY: all venv tables sizes layout rules plot-layout characterise check test signoff sim clean
 
 all: tables sizes layout characterise
 
@@ -29,6 +29,10 @@ layout: build/layout/qr_core.gds
 build/layout/qr_core.gds: layout/core.py layout/pcell.py | venv
 	$(PYTHON) layout/core.py $@
 
+# lu.b and wide-metal spacing, measured on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/qr_core.gds
+
 # the png is committed and not rebuilt by ci
 plot-layout: layout
 	$(PYTHON) layout/plot.py build/layout/qr_core.gds doc/qr_core_layout.png
@@ -37,7 +41,7 @@ plot-layout: layout
 characterise:
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-check: test signoff
+check: test rules signoff
 
 test: venv
 	$(PYTHON) -m pytest -q tests
@@ -50,10 +54,6 @@ signoff:
 
 sim:
 	signoff sim $(CONFIG) $(B) --corner $(C)
-
-.PHONY: rules
-rules: venv
-	$(PYTHON) layout/rules.py build/layout/qr_core.gds
 
 clean:
 	rm -rf build

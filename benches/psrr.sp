@@ -42,15 +42,17 @@ echo "f100k_db = $&rej100k"
 echo "worst_db = $&rejmin"
 
 * frequency of the worst rejection, above the crossover
-let worst = 0
-let point = 0
+let lowest = real(rej[0])
+let worst = real(frequency[0])
+let point = 1
 while point < length(rej)
-  if rej[point] <= rejmin
-    let worst = frequency[point]
+  if real(rej[point]) < lowest
+    let lowest = real(rej[point])
+    let worst = real(frequency[point])
   end
   let point = point + 1
 end
-let worstmhz = real(worst)/1e6
+let worstmhz = worst/1e6
 echo "worst_mhz = $&worstmhz"
 .endc
 .end

@@ -5,8 +5,8 @@ xpass VDD GATE OUT qr_pass
 xmiller OUT GATE VSS qr_miller
 xfb OUT FBO VSS qr_fb
 
-* estimated wire loads
-xwgate GATE VSS cparasitic c=60f     ; pair drain, mirror and 100 gate fingers
+* estimated wire loads between blocks, the core's own wiring is extracted
+xwgate GATE VSS cparasitic c=40f     ; route to the pass device and its 100 gate fingers
 xwout OUT VSS cparasitic c=150f      ; pass drain bus to the load pin
 xwfbo FBO VSS cparasitic c=15f
 xwfbi FBI VSS cparasitic c=15f

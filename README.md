@@ -62,17 +62,21 @@ The open items, the model and the drawn core among them, are listed in
 ## Use
 
 ```
-make          # gm/ID tables, first-cut sizes, every bench at the typical corner
-make check    # pytest, then signoff run on each configuration in signoff/
+make          # venv, gm/ID tables, first-cut sizes, the core's GDS, every bench at tt
+make check    # pytest, layout rules on the core, then signoff run on each configuration
 ```
 
-`make sim B=loop C=ss_hot` runs one bench at one corner.
+`make sim B=loop C=ss_hot` runs one bench at one corner, and `make crossings`
+runs the corner crossings outside CI.
 
 The project needs the `signoff` command, the sign-off tool installed on the
-machine, together with ngspice 45, Python 3 with NumPy and pytest, and the
-IHP SG13G2 PDK under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that every failure stands in
-`signoff/pending`.
+machine, together with ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2
+PDK under `PDK_ROOT`, and a system Python 3 with its venv module. The
+Makefile installs the pinned packages of `requirements.txt` (NumPy, pytest,
+gdstk, matplotlib and KLayout's Python module) into `build/venv` before it
+uses them. The kit's PCells run under the KLayout Python named by
+`PYTHON_EXE`. Only a run whose last line reads SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 ## Layout of the repository
 
