@@ -56,6 +56,42 @@ Loop sign invisible to the operating point
    and holds the polarity in ``ota_polarity``, and the planted fault
    ``swapped_pair_inputs`` checks that row.
 
+Drawn core
+----------
+
+PCell run on a clean tree
+   On a tree without ``build/layout``, ``layout/pcell.py`` stopped with
+   "Unable to open file" when it wrote the rppd, because the folder was made
+   only when the core's GDS was written. The folder is now made before the
+   PCell runs.
+
+Core area of the first floorplan
+   The first floorplan stacked the PMOS mirrors above the input pair, with
+   one Metal3 channel on the left for every shared net. The core was 316 um
+   by 120 um (37,876 um2), and about 40 % of it was empty. The mirrors could
+   not simply move beside the pair, because the Metal2 tracks of both regions
+   would have entered one channel from opposite sides at the same height.
+   The mirrors now have their own channel between the pair and the n-well,
+   and two Metal2 bridges (dfb and GATE) under both regions join the two
+   channels. The core is 316 um by 91 um (28,836 um2 from ``signoff extract
+   signoff/quietrail_core.toml qr_core``). DRC and LVS passed on both
+   floorplans.
+
+Dummies beside drains and rs
+   Shared tail sources in the ABBA rows leave a drain (dfb or GATE) at each
+   end of the pair and mirror rows, and the multiplier units at the ends of
+   the NMOS rows have rs on their outer diffusions. A dummy finger sharing
+   one of these diffusions would keep one terminal off its rail, and LVS
+   would count it as a device. Every dummy is a separate island 1 um from
+   its row, with all its terminals on VSS (NMOS) or VDD (PMOS).
+
+GATE wire load counted twice
+   The schematic's 60 fF estimate on GATE covered the pair drain, the mirror
+   and the pass device's gate fingers. With the core extracted, its own GATE
+   wiring (about 38 fF to other nets, read from the extracted netlist) comes
+   from the layout, so the estimate in qr_ldo_open was cut to 40 fF for the
+   route to the pass device and its 100 gate fingers.
+
 Benches
 -------
 
@@ -82,3 +118,9 @@ Noise analysis aborted
    The noise bench stopped with "too many iterations" while the reference
    source had no AC value. The reference source now carries AC 1, which
    names it as the noise input.
+
+Worst PSRR frequency lost
+   The psrr bench first looked up the frequency of its worst rejection by
+   comparing each point with the value from ``meas ... min``. At tt no point
+   compared equal and ``worst_mhz`` read 0. The bench now tracks the minimum
+   itself over the sweep (22.4 MHz at tt, extracted core).
