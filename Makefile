@@ -55,5 +55,11 @@ signoff:
 sim:
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
+# each block's shortest bench at the corner crossings, recorded in doc/crossings.rst;
+# SCHEMATIC=1 keeps qr_core on its schematic
+.PHONY: crossings
+crossings: venv layout
+	$(PYTHON) design/crossings.py $(if $(SCHEMATIC),--schematic)
+
 clean:
 	rm -rf build
