@@ -92,6 +92,24 @@ GATE wire load counted twice
    from the layout, so the estimate in qr_ldo_open was cut to 40 fF for the
    route to the pass device and its 100 gate fingers.
 
+Error budget
+------------
+
+Line term over the loop gain alone
+   The first line term was 0.2 V over the DC loop gain, which takes the
+   output's open-loop supply gain as one. The simulated shift was 2.4 to 9.9
+   times larger (0.086 mV against 0.015 mV at tt), because the pass gate
+   tracks the supply only through the first stage's own output resistances.
+   The budget testbench now opens the loop for AC with the DC path kept
+   (1 GH in series, 1 kF to ground), reads the open-loop supply gain at 10 Hz
+   (4.7 to 5.9 at tt), and averages the closed-loop sensitivity over 1.7 V and
+   1.9 V. The ratio is 0.94 to 1.01 over the five corners.
+
+Supply branch in the control language
+   The first version of the two-ended line run switched the supply inside a
+   ``foreach`` with ``if $end eq 'low'``, and both ends read the same supply.
+   The script now writes the two runs out in full, one for each supply.
+
 Benches
 -------
 

@@ -84,7 +84,8 @@ SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 |---|---|
 | cells/ | one hand-written subcircuit a block, sizes with their reasons |
 | benches/ | ngspice testbenches, one a row group |
-| design/ | gm/ID tables (`gmid.py`) and first-cut sizing (`size.py`) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| design/ | gm/ID tables (`gmid.py`), first-cut sizing (`size.py`), the error budget (`budget.py`) and the corner crossings (`crossings.py`) |
+| layout/ | the drawn core (`core.py`, with `pcell.py` for the kit's rppd), its own LU.b and wide-metal checks (`rules.py`) and its plot (`plot.py`) |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/, planted faults in faults/ |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, error budget, crossings record and the layout plot |
