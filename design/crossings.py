@@ -140,11 +140,11 @@ def list_table(header, rows, widths):
         for index, cell in enumerate(row):
             cell_lines = cell if isinstance(cell, list) else [cell]
             cell_lines = [text.replace("*", r"\*") for text in cell_lines] or [""]
-            lead = "   * - " if index == 0 else "     - "
+            prefix = "   * - " if index == 0 else "     - "
             if len(cell_lines) == 1:
-                lines.append(lead + cell_lines[0])
+                lines.append(prefix + cell_lines[0])
             else:
-                lines.append(lead + "| " + cell_lines[0])
+                lines.append(prefix + "| " + cell_lines[0])
                 lines += ["       | " + text for text in cell_lines[1:]]
     return "\n".join(lines) + "\n"
 
