@@ -135,7 +135,8 @@ fixed in the plan before the core was drawn.
        bench probes ``v(xdut.xopen.xcore.tail)`` and
        ``v(xdut.xopen.xcore.rs)``.
      - every whole-regulator bench of ``signoff/quietrail.toml`` on the
-       extracted core
+       extracted core; the ota bench at tt gave 1.433 V with and without
+       ``--schematic``
    * - R11
      - high
      - The planted fault ``swapped_pair_inputs`` patched only the schematic,
@@ -195,8 +196,10 @@ fixed in the plan before the core was drawn.
      - ``.ci/run`` in a fresh clone with an empty HOME
    * - R18
      - low
-     - Above the crossover the supply reaches the output with slight gain
-       (about -1.5 dB near 20 MHz), which no row covers.
+     - Above the crossover the supply reaches the output with slight gain,
+       which no row covers. ``signoff sim`` of the psrr bench on the
+       extracted core gave -1.52 dB at 22.4 MHz (tt) and -1.35 dB at
+       20.0 MHz (ss_hot).
      - Not a fault of the design. The psrr bench prints the worst rejection
        (``worst_db``) and its frequency (``worst_mhz``), and the datasheet
        will show the whole curve.

@@ -28,36 +28,50 @@ outside through 10 kOhm and is filtered on chip.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/quietrail.toml` (run of
-2026-12-25) on the schematic (estimated wire loads, no layout yet), at the
-five corners of the
-specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V, 105 C),
-ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 105 C), with the passives at their
-matching worst or best case. The worst corner is named.
+Every figure below comes from the CI run of 2026-12-25 at commit 9673dcb
+(`bash .ci/run` in a fresh clone, which calls `signoff run` on
+`signoff/quietrail.toml` and `signoff/quietrail_core.toml`), at the five
+corners of the specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
+ss_hot (1.7 V, 105 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 105 C), with
+the passives at their matching worst or best case. The worst corner is named.
+In the Source column, "extracted" means that qr_core ran as the netlist
+extracted from its layout (capacitance only), while qr_rcf, qr_pass,
+qr_miller and qr_fb ran from their schematics with estimated wire loads
+between the blocks.
 
 | Row | Limit | Worst | Corner | Range | Source |
 |---|---|---|---|---|---|
-| Output at 3 mA, typical | 1.176 to 1.224 V | 1.2006 V | tt | | schematic |
-| Output at 3 mA | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 V | schematic |
-| Lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1968 V | ss_cold | | schematic |
-| Highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2061 V | ff_hot | | schematic |
-| Output noise, 10 kHz to 10 MHz, 3 mA | <= 200 uVrms (stretch 120) | 45.5 uVrms | ff_hot | 33.8 to 45.5 uVrms | schematic |
-| PSRR at DC, 3 mA | >= 50 dB | 63.8 dB | ss_hot | 63.8 to 71.1 dB | schematic |
-| PSRR at 100 kHz, 3 mA | >= 20 dB (stretch 26) | 26.1 dB | ss_hot | 26.1 to 30.2 dB | schematic |
-| Phase margin, 50 uA to 3 mA | >= 50 deg | 64.5 deg | ff_hot, 50 uA | 64.5 to 99.4 deg | schematic |
-| Phase margin, no load | >= 45 deg | 59.7 deg | ff_hot | 59.7 to 75.4 deg | schematic |
-| Loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot | 2.14 to 3.42 MHz | schematic |
-| Output 1 ms after a 10 us supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 V | schematic |
-| Quiescent current, no load | <= 300 uA | 173.9 uA | tt | | schematic |
-| Undershoot, 0.3 to 3 mA in 1 us | <= 100 mV | 27.0 mV | ss_hot | 14.4 to 27.0 mV | schematic |
-| Reference filter time constant | <= 140 us | 119 us | ss_cold | 42 to 119 us | schematic |
-| V(Rs) / T at 20 us and at 1 ms | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 uV/K | schematic |
-| First-stage polarity, GATE rise for FB 0.96 to 1.04 V | >= 0.5 V | 1.28 V | ss_hot | 1.28 to 1.56 V | schematic |
+| Output at 3 mA, typical | 1.176 to 1.224 V | 1.2006 V | tt | | extracted |
+| Output at 3 mA | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 V | extracted |
+| Lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1970 V | ss_cold | | extracted |
+| Highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2066 V | ff_hot | | extracted |
+| Output noise, 10 kHz to 10 MHz, 3 mA | <= 200 uVrms (stretch 120) | 45.4 uVrms | ff_hot | 33.7 to 45.4 uVrms | extracted |
+| PSRR at DC, 3 mA | >= 50 dB | 63.8 dB | ss_hot | 63.8 to 71.1 dB | extracted |
+| PSRR at 100 kHz, 3 mA | >= 20 dB (stretch 26) | 26.2 dB | ss_hot | 26.2 to 30.2 dB | extracted |
+| Phase margin, 50 uA to 3 mA | >= 50 deg | 64.1 deg | ff_hot, 50 uA | 64.1 to 99.0 deg | extracted |
+| Phase margin, no load | >= 45 deg | 59.4 deg | ff_hot | 59.4 to 75.1 deg | extracted |
+| Loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot | 2.14 to 3.41 MHz | extracted |
+| Output 1 ms after a 10 us supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 V | extracted |
+| Quiescent current, no load | <= 300 uA | 173.9 uA | tt | | extracted |
+| Undershoot, 0.3 to 3 mA in 1 us | <= 100 mV | 27.1 mV | ss_hot | 14.4 to 27.1 mV | extracted |
+| Reference filter time constant | <= 140 us | 119 us | ss_cold | 42 to 119 us | extracted |
+| V(Rs) / T at 20 us and at 1 ms | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 uV/K | extracted |
+| First-stage polarity, GATE rise for FB 0.96 to 1.04 V | >= 0.5 V | 1.28 V | ss_hot | 1.28 to 1.56 V | extracted |
+| Core start-up from a 10 us ramp (30 seeds) | <= 20 us | 8.07 us | ss_hot | 6.50 to 8.07 us | extracted |
 | Model PSRR error at 100 kHz | <= 3 dB | not built | | | |
-| Core area | reported | not drawn | | | |
+| Core area | reported | 28,836 um2 | | 316 x 91 um | layout |
 
-The open items, the model and the drawn core among them, are listed in
-`signoff/pending`.
+The noise, psrr and loop testbenches also hold their own operating point (the
+output within 1.176 to 1.224 V and V(Rs) / T within 230 to 370 uV/K) at every
+corner. The error budget's eight ratios are met at every corner and are
+described in `doc/budget.rst`. The drawn core has zero DRC errors and matches
+its schematic in LVS. `layout/rules.py` measures the core's worst distance
+from N+ to a substrate tie as 16.99 um (LU.b allows 20 um) and finds no
+wide-metal spacing violation. The corner crossings (`make crossings`, outside
+CI) missed no row, and their record is `doc/crossings.rst`. The open items,
+the model among them, are listed in `signoff/pending`.
+
+![qr_core layout](doc/qr_core_layout.png)
 
 ## Use
 
