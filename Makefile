@@ -2,13 +2,13 @@ SYSTEM_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/quietrail.toml
-BENCHES := dc noise psrr loop startup loadstep ota
+BENCHES := dc noise psrr loop startup loadstep ota model
 B ?= dc
 C ?= tt
 
-.PHONY: all venv tables sizes layout rules plot-layout characterise check test signoff sim clean
+.PHONY: all venv tables sizes layout model rules plot-layout characterise check test signoff sim clean
 
-all: tables sizes layout characterise
+all: tables sizes layout model characterise
 
 # pinned packages in a project venv, so only the system's Python is needed
 venv: $(VENV)/.installed
@@ -28,6 +28,13 @@ layout: build/layout/qr_core.gds
 
 build/layout/qr_core.gds: layout/core.py layout/pcell.py | venv
 	$(PYTHON) layout/core.py $@
+
+# the verilog-a model for system decks; the model bench compiles its own copy
+model: build/model/quietrail.osdi
+
+build/model/quietrail.osdi: model/quietrail.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # lu.b and wide-metal spacing, measured on the drawn core
 rules: layout
@@ -60,6 +67,17 @@ sim:
 .PHONY: crossings
 crossings: venv layout
 	$(PYTHON) design/crossings.py $(if $(SCHEMATIC),--schematic)
+
+# the datasheet's curves in doc/, outside ci; each bench writes its own curve file
+.PHONY: plots
+plots: venv layout
+	$(PYTHON) doc/plots.py
+
+# the 100 us pseudo-random load on the model at every corner and on the transistors at tt,
+# recorded in doc/records.rst, outside ci
+.PHONY: records
+records: venv layout model
+	$(PYTHON) model/records.py
 
 clean:
 	rm -rf build

@@ -20,6 +20,8 @@ optran 1 1 1 1u 2m 0
 
 save v(out) v(xdut.xopen.xcore.tail) v(xdut.xopen.xcore.rs)
 tran 10n 100u
+* the curve for doc/plots.py, in this run's folder
+wrdata loadstep.dat v(out)
 meas tran vlight avg v(out) from=15u to=20u
 meas tran vdip min v(out) from=20u to=60u
 meas tran vpeak max v(out) from=60u to=100u

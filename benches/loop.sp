@@ -50,6 +50,8 @@ let ti = (1 - ib)/ib
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+* the curve for doc/plots.py, in this run's folder
+wrdata loop.dat tdb tph
 meas ac ugf when tdb=0 fall=1
 meas ac phase_ugf find tph when tdb=0 fall=1
 meas ac tlow find tdb at=100

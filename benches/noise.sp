@@ -36,6 +36,8 @@ noise v(out) vref dec 50 10k 10meg
 setplot noise2
 let vn = onoise_total*1e6
 echo "vn_uvrms = $&vn"
+* the spectrum for doc/plots.py, in this run's folder
+wrdata noise.dat noise1.onoise_spectrum
 
 noise v(out) vref lin 1 100k 100k
 setplot noise3

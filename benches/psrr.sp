@@ -34,6 +34,8 @@ echo "vrs_uv_k = $&vrsk"
 
 ac dec 20 10 100meg
 let rej = -db(v(out))
+* the curve for doc/plots.py, in this run's folder
+wrdata psrr.dat rej
 meas ac rejdc find rej at=10
 meas ac rej100k find rej at=100k
 meas ac rejmin min rej

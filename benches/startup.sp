@@ -15,6 +15,8 @@ save v(out) i(vdd) v(kelvin) v(xdut.xopen.reff) v(xdut.xopen.xcore.tail) v(xdut.
 tran 0.1u 1m 0 1u uic
 let vrs = v(xdut.xopen.xcore.rs)
 let reff = v(xdut.xopen.reff)
+* the curves for doc/plots.py, in this run's folder
+wrdata startup.dat v(out) reff
 
 meas tran vout_end find v(out) at=1m
 meas tran idd_end avg i(vdd) from=950u to=1m

@@ -110,6 +110,40 @@ Supply branch in the control language
    ``foreach`` with ``if $end eq 'low'``, and both ends read the same supply.
    The script now writes the two runs out in full, one for each supply.
 
+Verilog-A model
+---------------
+
+Model PSRR high below the filter corner
+   The first model met the 100 kHz row within 0.1 dB but read up to 10 dB
+   more rejection than the transistors between 300 Hz and 10 kHz (66 dB
+   against 55 dB at 1 kHz, tt). The gate follows the supply, and the input
+   pair's gate-drain capacitance (about 25 fF) couples it into REFF, which
+   sits on the filter's 7 MOhm. Above the filter corner the ripple on REFF
+   is that capacitance over the filter's 10 pF, so the rejection flattens
+   near 50 dB. The extraction now drives REF, GATE and VDD in turn and
+   gives the model the reference input's capacitance and its two
+   couplings. The largest difference over the sweep is 1.3 to 1.8 dB, near
+   1 to 2.5 kHz.
+
+Noise spectrum read from the wrong plot
+   The first extraction decks read the noise spectrum from plot ``noise1``
+   and stopped with "no such plot". ngspice numbers a noise run's plots on
+   the same counter as the AC runs before it, so after four AC runs the
+   spectrum of the pass device was ``noise5``. Each deck now steps back to
+   the previous plot after its noise run, whose current plot holds the
+   integrated noise.
+
+Noise input without an AC value
+   The pass device's noise run aborted with "ac input not found" because its
+   input source had no AC value. The source carries AC 0, which names it as
+   the input without driving the circuit.
+
+Model parameter dropped without an error
+   The first model card carried ``pass_flicker`` before the module declared
+   it. ngspice printed "unrecognized parameter - ignored" and ran on with
+   the default. The extraction and the model testbench now stop on that
+   warning.
+
 Benches
 -------
 

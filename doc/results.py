@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Writes doc/results.rst, the datasheet's table of every row, from the reports that
+`signoff run` leaves in build/signoff; --markdown prints the same table for the README."""
+import argparse
+import csv
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("quietrail", "quietrail_core")
+
+TITLES = {
+    "function_tt": "Output at 3 mA, typical",
+    "function": "Output at 3 mA",
+    "accuracy_low": "Lowest output over line and load, mean - 3 sigma (30 seeds)",
+    "accuracy_high": "Highest output over line and load, mean + 3 sigma (30 seeds)",
+    "noise": "Output noise, 10 kHz to 10 MHz, 3 mA",
+    "psrr_dc": "PSRR at DC, 3 mA",
+    "psrr_100k": "PSRR at 100 kHz, 3 mA",
+    "phase_margin": "Phase margin, 50 uA to 3 mA",
+    "startup": "Output 1 ms after a 10 us supply ramp",
+    "iq": "Quiescent current, no load",
+    "undershoot": "Undershoot, 0.3 to 3 mA in 1 us",
+    "model_psrr": "Model PSRR error at 100 kHz, 3 mA",
+    "phase_margin_noload": "Phase margin, no load",
+    "ugf_floor": "Loop crossover at 3 mA",
+    "ota_polarity": "First-stage polarity, GATE rise for FB 0.96 to 1.04 V",
+    "filter_tau": "Reference filter time constant",
+    "bias_start_20u": "V(Rs) / T 20 us after the supply ramp",
+    "bias_settled_1m": "V(Rs) / T at 1 ms",
+    "noise_op_out": "Noise testbench operating point, output",
+    "noise_op_bias": "Noise testbench operating point, V(Rs) / T",
+    "psrr_op_out": "PSRR testbench operating point, output",
+    "psrr_op_bias": "PSRR testbench operating point, V(Rs) / T",
+    "loop_op_out": "Loop testbench operating point, output",
+    "loop_op_bias": "Loop testbench operating point, V(Rs) / T",
+    "model_ugf": "Model loop crossover at 3 mA",
+    "model_psrr_floor": "Model PSRR at 100 kHz, 3 mA",
+    "budget_line": "Line shift over its budget",
+    "budget_load": "Load shift over its budget",
+    "budget_offset": "First-stage offset share, sigma (30 seeds)",
+    "budget_divider": "Divider mismatch share, sigma (30 seeds)",
+    "budget_amplifier_noise": "First-stage noise over its budget",
+    "budget_divider_noise": "Divider noise over its budget",
+    "budget_filter_noise": "Filter noise over its budget",
+    "budget_noise": "Total noise over the budgeted terms",
+    "core_startup": "Core start-up from a 10 us ramp (30 seeds)",
+    "core_area": "Core area",
+}
+
+
+class ResultsError(Exception):
+    pass
+
+
+def rows_of(config):
+    """Rows of a configuration and the files that it includes, in their order."""
+    rows, path = [], ROOT / "signoff" / f"{config}.toml"
+    data = tomllib.loads(path.read_text())
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    corners = []
+    for name in [included] if isinstance(included, str) else included:
+        corners += [corner["name"] for corner in tomllib.loads((ROOT / name).read_text()).get("corner", [])]
+    return rows + data.get("spec", []), corners
+
+
+# decimals by unit
+DECIMALS = {"V": 4, "uVrms": 1, "dB": 1, "deg": 1, "MHz": 2, "uA": 1, "mV": 1, "us": 2, "uV/K": 0, "": 2}
+
+
+def number(value, unit):
+    if unit == "um2":
+        return f"{value:,.0f}"
+    return f"{value:.{DECIMALS[unit]}f}"
+
+
+def load_text(match):
+    value = match[1]
+    if value == "0":
+        return ", no load"
+    return ", " + value.replace("u", " uA").replace("m", " mA")
+
+
+def limit_text(row, unit):
+    low, high = row.get("min"), row.get("max")
+    suffix = f" {unit}" if unit else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{suffix}"
+    if low is not None:
+        return f">= {low:g}{suffix}"
+    if high is not None:
+        return f"<= {high:g}{suffix}"
+    return "reported"
+
+
+def source_of(config, row):
+    if config == "quietrail_core":
+        return "layout" if row["figure"].endswith("area_um2") else "extracted, core alone"
+    if row["name"] == "model_psrr":
+        return "model and extracted"
+    if row["figure"].startswith("model."):
+        return "model"
+    return "extracted"
+
+
+def report_of(config):
+    path = ROOT / "build" / "signoff" / config / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ResultsError(f"no readable report {path}: {error}") from None
+    values = {}
+    table = path.parent / "spec" / "values.csv"
+    try:
+        with open(table, newline="") as handle:
+            for entry in csv.DictReader(handle):
+                values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+    except (OSError, ValueError, KeyError) as error:
+        raise ResultsError(f"no readable value table {table}: {error}") from None
+    items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
+    return report, values, items
+
+
+def table():
+    lines, verdicts = [], {}
+    for config in CONFIGS:
+        report, values, items = report_of(config)
+        verdicts[config] = report["verdict"]
+        rows, corners = rows_of(config)
+        stretch = {row["figure"]: row for row in rows if row.get("stretch") and row.get("min", row.get("max")) is not None}
+        for row in rows:
+            name = row["name"]
+            if row.get("stretch") and row["figure"] in {other["figure"] for other in rows if not other.get("stretch")}:
+                continue
+            if name not in TITLES:
+                raise ResultsError(f"row {name} has no title in doc/results.py")
+            unit = row.get("unit", "")
+            limit = limit_text(row, unit)
+            if (twin := stretch.get(row["figure"])) is not None and twin is not row:
+                limit += f" (stretch {twin.get('min', twin.get('max')):g})"
+            figure = report["figures"].get(f"spec.{name}")
+            found = values.get(name, [])
+            if figure is None:
+                status = items.get(name, {}).get("text", "no figure")
+                lines.append((TITLES[name], limit, "not measured", "", "", source_of(config, row), status))
+                continue
+
+            # the corner is the one whose value is the figure; statistics name theirs in the text
+            corner = ""
+            text = items.get(name, {}).get("text", "")
+            if match := re.search(r"\) at (.+?)(?:;|$)", text):
+                corner = match[1]
+            elif found:
+                corner = min(found, key=lambda entry: abs(entry[1] - figure))[0]
+            corner = re.sub(r" iload=(\S+)", load_text, corner)
+            corner = re.sub(r",? ?3sigma of 30 samples|,? ?sigma of 30 samples", "", corner)
+            corner = re.sub(r" sample \d+", "", corner)
+            if corner.split(",")[0] not in corners:
+                corner = ""
+            spread = ""
+            if len(found) > 1 and "samples" not in row:
+                least, most = min(value for _, value in found), max(value for _, value in found)
+                spread = f"{number(least, unit)} to {number(most, unit)}"
+            status = items.get(name, {}).get("status", "stretch" if row.get("stretch") else "")
+            lines.append((TITLES[name], limit, f"{number(figure, unit)} {unit}".strip(), corner, spread,
+                          source_of(config, row), status))
+    return lines, verdicts
+
+
+def commit():
+    done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ResultsError("git could not name the commit")
+    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return done.stdout.strip() + ("+dirty" if dirty else "")
+
+
+HEADINGS = ("Row", "Limit", "Worst", "Corner", "Range", "Source")
+
+
+def markdown(lines):
+    out = ["| " + " | ".join(HEADINGS) + " |", "|" + "---|" * len(HEADINGS)]
+    out += ["| " + " | ".join(line[:6]) + " |" for line in lines]
+    return "\n".join(out) + "\n"
+
+
+def restructured(lines, verdicts, run):
+    out = [".. generated by doc/results.py from the reports of `signoff run`; not edited by hand",
+           f".. run at commit {run}: " + ", ".join(f"{name} {verdict}" for name, verdict in verdicts.items()), "",
+           ".. list-table::", "   :header-rows: 1", ""]
+    for cells in [HEADINGS] + [line[:6] for line in lines]:
+        out.append(f"   * - {cells[0]}")
+        out += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the table of every row from the last signoff run")
+    parser.add_argument("--markdown", action="store_true", help="print the table for the README")
+    args = parser.parse_args(argv)
+    try:
+        lines, verdicts = table()
+        run = commit()
+    except (ResultsError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    if args.markdown:
+        sys.stdout.write(markdown(lines))
+    else:
+        (ROOT / "doc" / "results.rst").write_text(restructured(lines, verdicts, run))
+    unmet = [line[0] for line in lines if line[6] not in ("pass", "stretch")]
+    for title in unmet:
+        print(f"results: not met: {title}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -92,12 +92,56 @@ uses them. The kit's PCells run under the KLayout Python named by
 `PYTHON_EXE`. Only a run whose last line reads SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
+## Verilog-A model
+
+`model/quietrail.va` is the regulator written as its small-signal equations
+around the 3 mA operating point: the reference filter and the divider as
+resistors and capacitors, the first stage as gm1 into the gate node with its
+output conductance, capacitance, mirror pole, offset, input noise and supply
+gain, and the pass device as a law exact at 3 mA and fitted from 50 uA to
+3 mA, with Cc and Rz as elements. It does not model the bias start-up or the
+pass device below saturation, so it holds for VDD - OUT above about 0.3 V and
+from the moment the supply is up. `make model` compiles it with OpenVAF into
+`build/model/quietrail.osdi`.
+
+The parameters belong to one corner. The model testbench writes them:
+
+```
+signoff sim signoff/quietrail.toml model --corner ss_hot --out build/model_ss_hot
+```
+
+runs `model/extract.py` on the block testbenches of that corner (qr_core
+extracted, the other blocks from their schematics) and leaves the `.model`
+card in `build/model_ss_hot/spec/model/ss_hot/model.spice`, with the source of
+every parameter in `params.json` beside it. A system deck then uses it as
+follows:
+
+```
+.include build/model_ss_hot/spec/model/ss_hot/model.spice
+nreg vdd 0 vref out qr_model
+.control
+pre_osdi build/model/quietrail.osdi
+...
+.endc
+```
+
+VREF is the pin before the on-chip filter, so the deck keeps its own 10 kOhm
+source resistance. Two more terminals, FBO and FBI, are optional. Left off,
+they are shorted inside. With `probe=1` on the card the loop is open between
+them, and the model testbench measures the model's own crossover with a
+Middlebrook probe there.
+
+`make records` runs 100 us of pseudo-random receiver load on the model at
+every corner and the first 10 us on the transistors at tt, and writes
+`doc/records.rst`.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block, sizes with their reasons |
 | benches/ | ngspice testbenches, one a row group |
+| model/ | the Verilog-A model, its parameter extraction (`extract.py`), its testbench (`bench.py`) and the load record (`load.py`, `records.py`) |
 | design/ | gm/ID tables (`gmid.py`), first-cut sizing (`size.py`), the error budget (`budget.py`) and the corner crossings (`crossings.py`) |
 | layout/ | the drawn core (`core.py`, with `pcell.py` for the kit's rppd), its own LU.b and wide-metal checks (`rules.py`) and its plot (`plot.py`) |
 | signoff/ | the configurations, the locked limits and the pending list |
