@@ -161,8 +161,10 @@ fixed in the plan before the core was drawn.
        takes its parameters from the same faulted blocks.
      - The model bench prints its own UGF and PSRR at 100 kHz, held by rows
        at 1.5 MHz and 20 dB, and the circuit fault is aimed at one of them.
-     - not built yet, listed in ``signoff/pending`` (``model``,
-       ``model_fault``)
+       With two of the four tail units dropped, ``signoff sim`` of the model
+       bench at ss_hot gave a model UGF of 1.21 MHz against 2.15 MHz, while
+       the error row read 0.03 dB.
+     - the fault ``tail_units_dropped`` on ``model_ugf``
    * - R14
      - low
      - A start-up inject NMOS placed in the PMOS n-well extracts as a well
@@ -202,6 +204,5 @@ fixed in the plan before the core was drawn.
        20.0 MHz (ss_hot).
      - Not a fault of the design. The psrr bench prints the worst rejection
        (``worst_db``) and its frequency (``worst_mhz``), and the datasheet
-       will show the whole curve.
-     - the psrr bench's figures; the datasheet is listed in
-       ``signoff/pending``
+       shows the whole curve with its worst point marked.
+     - the psrr bench's figures; ``doc/psrr.png`` in the datasheet

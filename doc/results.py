@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Writes doc/results.rst, the datasheet's table of every row, from the reports that
-`signoff run` leaves in build/signoff; --markdown prints the same table for the README."""
+"""Writes doc/results.rst, the datasheet's table of every row, and doc/model_results.rst,
+the model against the transistors at every corner, from what `signoff run` leaves in
+build/signoff; --markdown prints the table of rows for the README."""
 import argparse
 import csv
 import json
@@ -74,10 +75,15 @@ def rows_of(config):
 DECIMALS = {"V": 4, "uVrms": 1, "dB": 1, "deg": 1, "MHz": 2, "uA": 1, "mV": 1, "us": 2, "uV/K": 0, "": 2}
 
 
-def number(value, unit):
+# rows read closer than their unit's default
+ROW_DECIMALS = {"model_psrr": 2}
+
+
+def number(value, unit, row=""):
     if unit == "um2":
         return f"{value:,.0f}"
-    return f"{value:.{DECIMALS[unit]}f}"
+    decimals = ROW_DECIMALS.get(row, DECIMALS[unit])
+    return f"{value:.{min(decimals, 1) if abs(value) >= 100 else decimals}f}"
 
 
 def load_text(match):
@@ -109,8 +115,8 @@ def source_of(config, row):
     return "extracted"
 
 
-def report_of(config):
-    path = ROOT / "build" / "signoff" / config / "report.json"
+def report_of(config, run):
+    path = run / "build" / "signoff" / config / "report.json"
     try:
         report = json.loads(path.read_text())
     except (OSError, ValueError) as error:
@@ -127,10 +133,10 @@ def report_of(config):
     return report, values, items
 
 
-def table():
+def table(run):
     lines, verdicts = [], {}
     for config in CONFIGS:
-        report, values, items = report_of(config)
+        report, values, items = report_of(config, run)
         verdicts[config] = report["verdict"]
         rows, corners = rows_of(config)
         stretch = {row["figure"]: row for row in rows if row.get("stretch") and row.get("min", row.get("max")) is not None}
@@ -166,18 +172,47 @@ def table():
             spread = ""
             if len(found) > 1 and "samples" not in row:
                 least, most = min(value for _, value in found), max(value for _, value in found)
-                spread = f"{number(least, unit)} to {number(most, unit)}"
+                spread = f"{number(least, unit, name)} to {number(most, unit, name)}"
             status = items.get(name, {}).get("status", "stretch" if row.get("stretch") else "")
-            lines.append((TITLES[name], limit, f"{number(figure, unit)} {unit}".strip(), corner, spread,
+            lines.append((TITLES[name], limit, f"{number(figure, unit, name)} {unit}".strip(), corner, spread,
                           source_of(config, row), status))
     return lines, verdicts
 
 
-def commit():
-    done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+# model testbench figures against the transistors', per corner
+MODEL_COLUMNS = (("PSRR 100 kHz (dB)", "psrr100k_db", "transistor_psrr100k_db", 2),
+                 ("Crossover (MHz)", "ugf_mhz", "transistor_ugf_mhz", 3),
+                 ("Phase margin (deg)", "pm_deg", "transistor_pm_deg", 1),
+                 ("Noise (uVrms)", "noise_uvrms", "transistor_noise_uvrms", 1))
+
+
+def model_table(run):
+    lines = []
+    for corner in rows_of("quietrail")[1]:
+        log = run / "build" / "signoff" / "quietrail" / "spec" / "model" / corner / "command.log"
+        try:
+            printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+            figures = {name: float(value) for name, value in printed.items()}
+        except (OSError, ValueError) as error:
+            raise ResultsError(f"no readable model run at {corner}: {error}") from None
+        cells = [corner]
+        for _, model, transistors, decimals in MODEL_COLUMNS:
+            if model not in figures or transistors not in figures:
+                raise ResultsError(f"the model run at {corner} printed no {model} or {transistors}")
+            cells.append(f"{figures[model]:.{decimals}f} / {figures[transistors]:.{decimals}f}")
+        for name in ("psrr100k_err_db", "psrr_sweep_err_db", "psrr_sweep_err_khz"):
+            if name not in figures:
+                raise ResultsError(f"the model run at {corner} printed no {name}")
+        cells.append(f"{figures['psrr_sweep_err_db']:.2f} at {figures['psrr_sweep_err_khz']:.2g} kHz")
+        lines.append(cells)
+    return lines
+
+
+def commit(run):
+    done = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if done.returncode != 0:
-        raise ResultsError("git could not name the commit")
-    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+        raise ResultsError(f"git could not name the commit of {run}")
+    dirty = subprocess.run(["git", "-C", str(run), "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True).stdout.strip()
     return done.stdout.strip() + ("+dirty" if dirty else "")
 
@@ -192,10 +227,23 @@ def markdown(lines):
 
 
 def restructured(lines, verdicts, run):
-    out = [".. generated by doc/results.py from the reports of `signoff run`; not edited by hand",
-           f".. run at commit {run}: " + ", ".join(f"{name} {verdict}" for name, verdict in verdicts.items()), "",
+    ends = " and ".join(f"``signoff/{name}.toml`` SIGNOFF {verdict}" for name, verdict in verdicts.items())
+    out = [".. generated by doc/results.py from the reports of `signoff run`; not edited by hand", "",
+           f"CI run at commit {run}, which ended {ends}.", "",
            ".. list-table::", "   :header-rows: 1", ""]
     for cells in [HEADINGS] + [line[:6] for line in lines]:
+        out.append(f"   * - {cells[0]}")
+        out += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(out) + "\n"
+
+
+def restructured_model(lines, run):
+    out = [".. generated by doc/results.py from the model testbench runs of `signoff run`; not edited by hand", "",
+           f"CI run at commit {run}, model testbench at every corner.", "",
+           ".. list-table::", "   :header-rows: 1", ""]
+    headings = ["Corner"] + [column[0] + ", model / transistors" for column in MODEL_COLUMNS] + [
+        "Largest PSRR difference, 10 Hz to 100 MHz"]
+    for cells in [headings] + lines:
         out.append(f"   * - {cells[0]}")
         out += [f"     - {cell}" for cell in cells[1:]]
     return "\n".join(out) + "\n"
@@ -204,10 +252,12 @@ def restructured(lines, verdicts, run):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the table of every row from the last signoff run")
     parser.add_argument("--markdown", action="store_true", help="print the table for the README")
+    parser.add_argument("--run", type=Path, default=ROOT, help="the clone that ran CI, this tree by default")
     args = parser.parse_args(argv)
     try:
-        lines, verdicts = table()
-        run = commit()
+        lines, verdicts = table(args.run.resolve())
+        model = model_table(args.run.resolve())
+        run = commit(args.run.resolve())
     except (ResultsError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
@@ -215,6 +265,7 @@ def main(argv=None):
         sys.stdout.write(markdown(lines))
     else:
         (ROOT / "doc" / "results.rst").write_text(restructured(lines, verdicts, run))
+        (ROOT / "doc" / "model_results.rst").write_text(restructured_model(model, run))
     unmet = [line[0] for line in lines if line[6] not in ("pass", "stretch")]
     for title in unmet:
         print(f"results: not met: {title}", file=sys.stderr)

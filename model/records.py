@@ -265,16 +265,13 @@ def date():
     return done.stdout.strip() if done.returncode == 0 else "an unknown date"
 
 
-def corner_rows(result):
-    rows = [["Model testbench", result.get("bench", "not run")]]
+def corner_row(name, result):
+    row = [name, result.get("bench", "not run")]
     if "failed" in result:
-        return rows + [["Run on the model", f"failed: {result['failed']}"]]
+        return row + [f"failed: {result['failed']}", "", ""]
     figures = result["figures"]
-    return rows + [
-        ["Output before the record", f"{figures['base_v']:.4f} V"],
-        ["Peak deviation", f"{figures['peak_mv']:+.2f} mV at {figures['peak_us']:.2f} us"],
-        ["RMS deviation", f"{figures['rms_mv']:.3f} mV"],
-    ]
+    return row + [f"{figures['base_v']:.4f} V", f"{figures['peak_mv']:+.2f} mV at {figures['peak_us']:.2f} us",
+                  f"{figures['rms_mv']:.3f} mV"]
 
 
 def comparison_rows(shared):
@@ -330,10 +327,10 @@ def write_record(corners, results, shared, points, misses, stamp):
                      corner.get("res", "typ")] for corner in corners], [12, 8, 10, 12, 10]),
     ]
 
-    text += heading("Results on the model", "-")
-    for corner in corners:
-        name = corner["name"]
-        text += heading(name, "~") + [list_table(["Figure", "Value"], corner_rows(results[name]), [30, 50])]
+    text += heading("Results on the model", "-") + [
+        list_table(["Corner", "Model testbench", "Output before the record", "Peak deviation", "RMS deviation"],
+                   [corner_row(corner["name"], results[corner["name"]]) for corner in corners], [10, 30, 16, 22, 14]),
+    ]
 
     text += heading(f"Model against transistors at {TYPICAL}", "-") + [
         f"Both runs are taken over the first {SHARED_NS / 1000:g} us, each from its own operating point. "

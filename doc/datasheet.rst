@@ -1,0 +1,198 @@
+quietrail
+=========
+
+quietrail is a low-noise linear regulator IP on IHP SG13G2. It turns the
+on-chip 1.8 V rail into a quiet 1.2 V supply of up to 3 mA for the
+transimpedance amplifier of an optical-link receiver. It needs no output
+capacitor of its own: the loop is a two-stage Miller amplifier whose second
+stage is the PMOS pass device, and the load brings its own 100 pF of
+decoupling. The 1.0 V reference comes from outside through 10 kOhm and is
+filtered on chip.
+
+Operation
+---------
+
+The reference filter (qr_rcf, 7.1 MOhm of rhigh and 10 pF of MIM at tt)
+removes the noise of the reference source above a few kilohertz. The first
+stage (qr_ota) is an NMOS pair with a PMOS mirror load, biased by four copies
+of the unit of a beta-multiplier reference (qr_bias) that starts itself. Its
+output drives the gate of the pass device (qr_pass, 2000/0.45 um), and the
+divider (qr_fb, six equal rppd units) feeds 1/1.2 of the output back to the
+pair. Cc (8.9 pF) and Rz (2.6 kOhm) of qr_miller split the poles, so the loop
+crosses over at 2 to 3.5 MHz with the first stage's pole as the dominant one.
+Because the mirror is referred to VDD, the gate follows the supply at low
+frequency and the pass device's source-gate voltage moves little with it.
+qr_bias and qr_ota together form qr_core, which is drawn.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.7 to 1.9 V, the source and n-well of the pass device
+   * - VSS
+     - ground
+     - substrate and return of every block
+   * - VREF
+     - input
+     - 1.0 V reference, driven through 10 kOhm and filtered inside
+   * - OUT
+     - output
+     - 1.2 V, 0 to 3 mA, with the load's 100 pF to VSS
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Corners
+   * - Supply VDD
+     - 1.7 to 1.9 V
+     - 1.7 V at ss, 1.9 V at ff
+   * - Junction temperature
+     - -40 to 105 C
+     - both ends at ss and ff
+   * - Reference
+     - 1.0 V through 10 kOhm
+     -
+   * - Load current
+     - 0 to 3 mA
+     - 3 mA unless stated
+   * - Load capacitance
+     - 100 pF
+     -
+   * - Process
+     - tt, ss, ff
+     - resistors, capacitors and bipolars at wcs with ss, bcs with ff
+
+The five corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot
+(1.7 V, 105 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 105 C). Mismatch
+runs use 30 fixed seeds at every corner.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and of the project is listed with its limit,
+its worst figure and the corner of that figure. The figures come from the CI
+run named above the table (``bash .ci/run`` in a fresh clone, which
+runs ``signoff run`` on ``signoff/quietrail.toml`` and
+``signoff/quietrail_core.toml``). The source column says what was simulated:
+
+- extracted: qr_core ran as the netlist extracted from its layout
+  (capacitance only), and qr_rcf, qr_pass, qr_miller and qr_fb ran from their
+  schematics with estimated wire loads between the blocks;
+- extracted, core alone: qr_core's own configuration, its extracted netlist
+  without the other blocks;
+- model: the Verilog-A model with its parameters extracted at the same
+  corner from the blocks above;
+- layout: measured on the drawn GDS.
+
+The range is the spread over the corners. The budget rows are ratios of the
+simulated terms of ``design/budget.py`` to their equations, described in
+``doc/budget.rst``.
+
+.. include:: results.rst
+
+The drawn core has zero DRC violations and matches its schematic in LVS.
+``layout/rules.py`` measures its largest distance from N+ to a substrate tie
+as 16.99 um, against the 20 um of LU.b, and finds no wide-metal spacing
+violation.
+
+Curves
+------
+
+The curves are drawn by ``doc/plots.py`` (``make plots``, outside CI) from
+the testbenches of ``signoff/quietrail.toml`` at the corners named on each
+plot, with qr_core extracted. The footnote of each plot names the commit.
+
+Supply rejection
+^^^^^^^^^^^^^^^^
+
+.. image:: psrr.png
+
+The rejection is flat up to the loop's dominant pole, near 230 Hz at tt, and
+falls with the loop gain above it. The shelf near 50 dB between 2 and 10 kHz
+is the gate's supply ripple coupled into the filtered reference by the input
+pair's gate-drain capacitance. Above the crossover the supply reaches the
+output with slight gain: the worst rejection is -1.5 dB at 22.4 MHz (tt),
+-1.4 dB at 20 MHz (ss_hot) and -1.0 dB at 20 MHz (ff_hot). No row of the
+specification covers that band. The dashed curve is the model at tt.
+
+Output noise
+^^^^^^^^^^^^
+
+.. image:: noise.png
+
+The density falls as flicker noise does up to about 100 kHz, is nearly flat
+up to the crossover and falls above it. The share of each block in the
+integrated noise is given in ``doc/budget.rst``.
+
+Loop gain
+^^^^^^^^^
+
+.. image:: loop.png
+
+The loop gain is measured with a Middlebrook probe between FBO and FBI. At no
+load only the divider's 144 uA flows in the pass device, so the output pole
+is lowest and the phase margin is least.
+
+Load step
+^^^^^^^^^
+
+.. image:: loadstep.png
+
+The load steps from 0.3 to 3 mA and back with 1 us edges.
+
+Start-up
+^^^^^^^^
+
+.. image:: startup.png
+
+The supply ramps from 0 V in 10 us with no load. The bias reference starts
+within 10 us. The output follows the filtered reference, so the start-up is
+soft. While REFF is below the pair's input range the output rests near
+0.45 V, and from about 50 us at tt it rises as 1.2 times REFF with the
+filter's time constant.
+
+Core layout
+^^^^^^^^^^^
+
+.. image:: qr_core_layout.png
+
+qr_core measures 316 x 91 um. The input pair is a common-centroid array in
+two rows, and the bias and tail units share one NMOS array inside its
+substrate-tie ring.
+
+Verilog-A model
+---------------
+
+``model/quietrail.va`` holds the regulator as its small-signal equations
+around the 3 mA operating point, with a large-signal law for the pass device.
+Its parameters come from block testbenches at the same corner
+(``model/extract.py``), and the ``model`` testbench compares its PSRR sweep,
+loop gain and noise with those of the transistors at 3 mA. The README shows
+how to use it in a system deck. The table gives model / transistors at every
+corner of the same CI run.
+
+.. include:: model_results.rst
+
+The model does not model the bias start-up, the pass device below
+saturation or the kit's mismatch. The white and flicker noise of the first
+stage are fitted from 1 kHz to 1 MHz and those of the pass device from
+1 kHz to 10 MHz. The model reads 3 to 4 % less integrated noise than the
+transistors.
+
+The 100 us pseudo-random load record (``make records``, outside CI) runs on
+the model at every corner and on the transistors at tt for its first 10 us.
+Its results, misses included, are in ``doc/records.rst``.

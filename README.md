@@ -28,48 +28,66 @@ outside through 10 kOhm and is filtered on chip.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 at commit 9673dcb
+Every figure below comes from the CI run of 2026-12-25 at commit f09877a
 (`bash .ci/run` in a fresh clone, which calls `signoff run` on
-`signoff/quietrail.toml` and `signoff/quietrail_core.toml`), at the five
-corners of the specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
-ss_hot (1.7 V, 105 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 105 C), with
-the passives at their matching worst or best case. The worst corner is named.
-In the Source column, "extracted" means that qr_core ran as the netlist
-extracted from its layout (capacitance only), while qr_rcf, qr_pass,
-qr_miller and qr_fb ran from their schematics with estimated wire loads
-between the blocks.
+`signoff/quietrail.toml` and `signoff/quietrail_core.toml`; both ended SIGNOFF
+PASS), at the five corners of the specification: tt (1.8 V, 27 C), ss_cold
+(1.7 V, -40 C), ss_hot (1.7 V, 105 C), ff_cold (1.9 V, -40 C) and ff_hot
+(1.9 V, 105 C), with the passives at their matching worst or best case. The
+table is printed by `doc/results.py --markdown` from the reports of that run,
+and the datasheet (`doc/datasheet.rst`) holds the same table. In the Source
+column, "extracted" means that qr_core ran as the netlist extracted from its
+layout (capacitance only), while qr_rcf, qr_pass, qr_miller and qr_fb ran from
+their schematics with estimated wire loads between the blocks. "model" is the
+Verilog-A model with its parameters extracted from those blocks at the same
+corner.
 
 | Row | Limit | Worst | Corner | Range | Source |
 |---|---|---|---|---|---|
-| Output at 3 mA, typical | 1.176 to 1.224 V | 1.2006 V | tt | | extracted |
-| Output at 3 mA | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 V | extracted |
-| Lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1970 V | ss_cold | | extracted |
-| Highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2066 V | ff_hot | | extracted |
-| Output noise, 10 kHz to 10 MHz, 3 mA | <= 200 uVrms (stretch 120) | 45.4 uVrms | ff_hot | 33.7 to 45.4 uVrms | extracted |
-| PSRR at DC, 3 mA | >= 50 dB | 63.8 dB | ss_hot | 63.8 to 71.1 dB | extracted |
-| PSRR at 100 kHz, 3 mA | >= 20 dB (stretch 26) | 26.2 dB | ss_hot | 26.2 to 30.2 dB | extracted |
-| Phase margin, 50 uA to 3 mA | >= 50 deg | 64.1 deg | ff_hot, 50 uA | 64.1 to 99.0 deg | extracted |
-| Phase margin, no load | >= 45 deg | 59.4 deg | ff_hot | 59.4 to 75.1 deg | extracted |
-| Loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot | 2.14 to 3.41 MHz | extracted |
-| Output 1 ms after a 10 us supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 V | extracted |
-| Quiescent current, no load | <= 300 uA | 173.9 uA | tt | | extracted |
-| Undershoot, 0.3 to 3 mA in 1 us | <= 100 mV | 27.1 mV | ss_hot | 14.4 to 27.1 mV | extracted |
-| Reference filter time constant | <= 140 us | 119 us | ss_cold | 42 to 119 us | extracted |
-| V(Rs) / T at 20 us and at 1 ms | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 uV/K | extracted |
-| First-stage polarity, GATE rise for FB 0.96 to 1.04 V | >= 0.5 V | 1.28 V | ss_hot | 1.28 to 1.56 V | extracted |
-| Core start-up from a 10 us ramp (30 seeds) | <= 20 us | 8.07 us | ss_hot | 6.50 to 8.07 us | extracted |
-| Model PSRR error at 100 kHz | <= 3 dB | not built | | | |
-| Core area | reported | 28,836 um2 | | 316 x 91 um | layout |
+| Output at 3 mA, typical | 1.176 to 1.224 V | 1.2006 V | tt |  | extracted |
+| Output at 3 mA | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 | extracted |
+| Lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1970 V | ss_cold |  | extracted |
+| Highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2066 V | ff_hot |  | extracted |
+| Output noise, 10 kHz to 10 MHz, 3 mA | <= 200 uVrms (stretch 120) | 45.4 uVrms | ff_hot | 33.7 to 45.4 | extracted |
+| PSRR at DC, 3 mA | >= 50 dB | 63.8 dB | ss_hot | 63.8 to 71.1 | extracted |
+| PSRR at 100 kHz, 3 mA | >= 20 dB (stretch 26) | 26.2 dB | ss_hot | 26.2 to 30.2 | extracted |
+| Phase margin, 50 uA to 3 mA | >= 50 deg | 64.1 deg | ff_hot, 50 uA | 64.1 to 99.0 | extracted |
+| Output 1 ms after a 10 us supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 | extracted |
+| Quiescent current, no load | <= 300 uA | 173.8 uA | tt |  | extracted |
+| Undershoot, 0.3 to 3 mA in 1 us | <= 100 mV | 27.1 mV | ss_hot | 14.4 to 27.1 | extracted |
+| Model PSRR error at 100 kHz, 3 mA | <= 3 dB | 0.04 dB | ff_cold | 0.01 to 0.04 | model and extracted |
+| Phase margin, no load | >= 45 deg | 59.4 deg | ff_hot, no load | 59.4 to 75.1 | extracted |
+| Loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot, 3 mA | 2.14 to 3.41 | extracted |
+| First-stage polarity, GATE rise for FB 0.96 to 1.04 V | >= 0.5 V | 1.2816 V | ss_hot | 1.2816 to 1.5567 | extracted |
+| Reference filter time constant | <= 140 us | 119.5 us | ss_cold | 42.29 to 119.5 | extracted |
+| V(Rs) / T 20 us after the supply ramp | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
+| V(Rs) / T at 1 ms | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
+| Noise testbench operating point, output | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 | extracted |
+| Noise testbench operating point, V(Rs) / T | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
+| PSRR testbench operating point, output | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 | extracted |
+| PSRR testbench operating point, V(Rs) / T | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
+| Loop testbench operating point, output | 1.176 to 1.224 V | 1.2024 V | ff_hot, no load | 1.2004 to 1.2024 | extracted |
+| Loop testbench operating point, V(Rs) / T | 230 to 370 uV/K | 274 uV/K | ss_hot, no load | 274 to 320 | extracted |
+| Model loop crossover at 3 mA | >= 1.5 MHz | 2.15 MHz | ss_hot | 2.15 to 3.42 | model |
+| Model PSRR at 100 kHz, 3 mA | >= 20 dB | 26.2 dB | ss_hot | 26.2 to 30.2 | model |
+| Line shift over its budget | 0.8 to 1.25 | 0.94 | ff_hot | 0.94 to 1.01 | extracted |
+| Load shift over its budget | 0.8 to 1.4 | 1.08 | ss_cold | 1.08 to 1.11 | extracted |
+| First-stage offset share, sigma (30 seeds) | 0.6 to 1.5 | 0.96 | tt |  | extracted |
+| Divider mismatch share, sigma (30 seeds) | 0.6 to 1.5 | 1.01 | tt |  | extracted |
+| First-stage noise over its budget | 0.8 to 1.4 | 1.04 | ff_hot | 1.04 to 1.08 | extracted |
+| Divider noise over its budget | 0.8 to 1.25 | 1.01 | ff_cold | 1.01 to 1.02 | extracted |
+| Filter noise over its budget | 0.8 to 1.25 | 0.96 | ff_hot | 0.96 to 0.97 | extracted |
+| Total noise over the budgeted terms | 0.9 to 1.5 | 1.10 | ff_hot | 1.10 to 1.18 | extracted |
+| Core start-up from a 10 us ramp (30 seeds) | <= 20 us | 8.07 us | ss_hot |  | extracted, core alone |
+| Core area | reported | 28,836 um2 |  |  | layout |
 
-The noise, psrr and loop testbenches also hold their own operating point (the
-output within 1.176 to 1.224 V and V(Rs) / T within 230 to 370 uV/K) at every
-corner. The error budget's eight ratios are met at every corner and are
-described in `doc/budget.rst`. The drawn core has zero DRC errors and matches
-its schematic in LVS. `layout/rules.py` measures the core's worst distance
-from N+ to a substrate tie as 16.99 um (LU.b allows 20 um) and finds no
-wide-metal spacing violation. The corner crossings (`make crossings`, outside
-CI) missed no row, and their record is `doc/crossings.rst`. The open items,
-the model among them, are listed in `signoff/pending`.
+The budget rows are ratios of simulated terms to the equations of
+`design/budget.py`, described in `doc/budget.rst`. The drawn core has zero DRC
+errors and matches its schematic in LVS. `layout/rules.py` measures the core's
+worst distance from N+ to a substrate tie as 16.99 um (LU.b allows 20 um) and
+finds no wide-metal spacing violation. The corner crossings (`make crossings`,
+outside CI) missed no row, and their record is `doc/crossings.rst`.
+`signoff/pending` is empty: no row is open.
 
 ![qr_core layout](doc/qr_core_layout.png)
 
@@ -80,8 +98,9 @@ make          # venv, gm/ID tables, first-cut sizes, the core's GDS, every bench
 make check    # pytest, layout rules on the core, then signoff run on each configuration
 ```
 
-`make sim B=loop C=ss_hot` runs one bench at one corner, and `make crossings`
-runs the corner crossings outside CI.
+`make sim B=loop C=ss_hot` runs one bench at one corner. Outside CI,
+`make crossings` runs the corner crossings, `make records` the load record on
+the model, and `make plots` draws the datasheet's curves into `doc/`.
 
 The project needs the `signoff` command, the sign-off tool installed on the
 machine, together with ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2
@@ -146,4 +165,4 @@ every corner and the first 10 us on the transistors at tt, and writes
 | layout/ | the drawn core (`core.py`, with `pcell.py` for the kit's rppd), its own LU.b and wide-metal checks (`rules.py`) and its plot (`plot.py`) |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in cases/, planted faults in faults/ |
-| doc/ | design review, design notes, error budget, crossings record and the layout plot |
+| doc/ | datasheet with its tables (`results.py`) and curves (`plots.py`), design review, design notes, error budget, crossings and load records |
