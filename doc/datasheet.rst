@@ -12,14 +12,16 @@ filtered on chip.
 Operation
 ---------
 
-The reference filter (qr_rcf, 7.1 MOhm of rhigh and 10 pF of MIM at tt)
+The reference filter (qr_rcf, 7.1 MOhm of rhigh and 10.1 pF of MIM, drawn
+values at tt)
 removes the noise of the reference source above a few kilohertz. The first
 stage (qr_ota) is an NMOS pair with a PMOS mirror load, biased by four copies
 of the unit of a beta-multiplier reference (qr_bias) that starts itself. Its
 output drives the gate of the pass device (qr_pass, 2000/0.45 um), and the
 divider (qr_fb, six equal rppd units) feeds 1/1.2 of the output back to the
 pair. Cc (8.9 pF) and Rz (2.6 kOhm) of qr_miller split the poles, so the loop
-crosses over at 2 to 3.5 MHz with the first stage's pole as the dominant one.
+crosses over at 2.1 to 3.4 MHz at 3 mA with the first stage's pole as the
+dominant one.
 Because the mirror is referred to VDD, the gate follows the supply at low
 frequency and the pass device's source-gate voltage moves little with it.
 qr_bias and qr_ota together form qr_core, which is drawn.
@@ -121,12 +123,15 @@ Supply rejection
 
 .. image:: psrr.png
 
-The rejection is flat up to the loop's dominant pole, near 230 Hz at tt, and
-falls with the loop gain above it. The shelf near 50 dB between 2 and 10 kHz
+The rejection is flat up to the loop's dominant pole and falls with the loop
+gain above it. At tt the model testbench of the CI run reads 81.5 dB of loop
+gain and a 2.70 MHz crossover on the transistors, which puts that pole near
+230 Hz. The shelf near 50 dB between 2 and 10 kHz
 is the gate's supply ripple coupled into the filtered reference by the input
 pair's gate-drain capacitance. Above the crossover the supply reaches the
-output with slight gain: the worst rejection is -1.5 dB at 22.4 MHz (tt),
--1.4 dB at 20 MHz (ss_hot) and -1.0 dB at 20 MHz (ff_hot). No row of the
+output with slight gain. In the runs of this plot (``make plots`` at commit
+c3f4ef0, extracted) the worst rejection is -1.5 dB at 22.4 MHz (tt), -1.4 dB
+at 20 MHz (ss_hot) and -1.0 dB at 20 MHz (ff_hot). No row of the
 specification covers that band. The dashed curve is the model at tt.
 
 Output noise
