@@ -130,7 +130,7 @@ gain and a 2.70 MHz crossover on the transistors, which puts that pole near
 is the gate's supply ripple coupled into the filtered reference by the input
 pair's gate-drain capacitance. Above the crossover the supply reaches the
 output with slight gain. In the runs of this plot (``make plots`` at commit
-c3f4ef0, extracted) the worst rejection is -1.5 dB at 22.4 MHz (tt), -1.4 dB
+dab331d, extracted) the worst rejection is -1.5 dB at 22.4 MHz (tt), -1.4 dB
 at 20 MHz (ss_hot) and -1.0 dB at 20 MHz (ff_hot). No row of the
 specification covers that band. The dashed curve is the model at tt.
 
