@@ -2,6 +2,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tempfile
 
 import gdstk
 
@@ -188,8 +189,12 @@ def resistor(x, y):
     path = pathlib.Path(sys.argv[1]).parent / "rppd.gds"
     path.parent.mkdir(parents=True, exist_ok=True)
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    subprocess.run([os.environ["PYTHON_EXE"], str(pathlib.Path(__file__).with_name("pcell.py")),
-                    str(path), "rppd", "w=1u", "l=12.45u", "b=4"], check=True, env=os.environ | {"KLAYOUT_PATH": kit})
+    # the kit's PCell library writes and deletes a fixed file in the temporary folder on import,
+    # so two builds at once (the planted faults run side by side) race on it; each run gets its own
+    with tempfile.TemporaryDirectory(dir=path.parent) as scratch:
+        subprocess.run([os.environ["PYTHON_EXE"], str(pathlib.Path(__file__).with_name("pcell.py")),
+                        str(path), "rppd", "w=1u", "l=12.45u", "b=4"], check=True,
+                       env=os.environ | {"KLAYOUT_PATH": kit, "TMPDIR": scratch})
     drawn = gdstk.read_gds(str(path)).top_level()[0]
     for polygon in drawn.polygons:
         core.add(polygon.copy().translate(x, y))
