@@ -65,6 +65,18 @@ PCell run on a clean tree
    only when the core's GDS was written. The folder is now made before the
    PCell runs.
 
+PCell runs racing on one temporary file
+   In a CI run at 4c39c1e the build of the tail_units_dropped fault failed
+   in ``layout/core.py``, so the fault counted as not caught. A local run of
+   the faults at the same commit failed the same way in swapped_pair_inputs
+   and showed the cause: on import the kit's PCell library writes
+   ``via_stack_code_pre.py`` to the temporary folder and deletes it, the
+   planted faults are built side by side, and one build deleted the file
+   under the other ("No such file or directory:
+   '/tmp/via_stack_code_pre.py'"). ``layout/core.py`` now gives each PCell
+   run its own temporary folder through TMPDIR. Four builds started at once
+   each wrote a GDS equal to the one from a build alone.
+
 Core area of the first floorplan
    The first floorplan stacked the PMOS mirrors above the input pair, with
    one Metal3 channel on the left for every shared net. The core was 316 um
