@@ -28,7 +28,7 @@ outside through 10 kOhm and is filtered on chip.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 at commit e829427
+Every figure below comes from the CI run of 2026-12-25 at commit 45030c6
 (`bash .ci/run` in a fresh clone, which calls `signoff run` on
 `signoff/quietrail.toml` and `signoff/quietrail_core.toml`; both ended SIGNOFF
 PASS), at the five corners of the specification: tt (1.8 V, 27 C), ss_cold
