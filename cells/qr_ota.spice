@@ -1,7 +1,7 @@
 .subckt qr_ota VDD VSS REF FB GATE NB TAIL
 
 * input pair, FB on the diode side so GATE rises with FB
-xm1 dfb FB TAIL VSS sg13_hv_nmos w=96u l=2u ng=8    ; gm/id 18.8 at 10 uA, w*l 192 um2 for offset
+xm1 dfb FB TAIL VSS sg13_hv_nmos w=96u l=2u ng=8    ; gm/id 18.3 at 10 uA, w*l 192 um2 for offset
 xm2 GATE REF TAIL VSS sg13_hv_nmos w=96u l=2u ng=8
 
 * mirror load

@@ -2,7 +2,11 @@ Design notes
 ============
 
 Each failure met while building the regulator is kept here with its cause and
-its fix. Figures come from schematic simulations of the named bench.
+its fix. A note with figures names their source and the commit of their run.
+The sources are the schematic, the extracted core (qr_core from its layout,
+the other blocks from their schematics), the Verilog-A model, and the kit's
+equations or gm/ID tables as ``design/size.py`` reads them. A figure of the
+circuit before its fix was recorded with the commit that holds the fix.
 
 Bias reference
 --------------
@@ -10,24 +14,29 @@ Bias reference
 Rs from the weak-inversion formula
    The first Rs, sized from n UT ln K, gave 7.96 uA instead of 5 uA. The
    multiplier devices run in moderate inversion, where the voltage across Rs
-   is larger than n UT ln K (87 mV at tt against about 70 mV). Rs was then
+   is larger than n UT ln K (86.7 mV at tt against 72.0 mV). Rs was then
    set by simulation to 17.4 kOhm (67 squares of rppd, four bends).
+   The first current and Rs are from the schematic at 38ea660. The 86.7 mV
+   is the psrr testbench's V(Rs) on the extracted core at 13e4232, and
+   72.0 mV is n UT ln K from the gm/ID tables at 13e4232.
 
 Tail copy short at a 0.2 V drain
    With 2 um long units, a tail copy with its drain at 0.2 V carried only 93
    to 95 % of the branch current at ss_cold, against a diode at 0.7 to 0.8 V.
    The cause is DIBL and channel-length modulation, not loss of saturation.
-   The unit was lengthened to 6 um (97.4 % at ss_cold).
+   The unit was lengthened to 6 um (97.4 % at ss_cold). Schematic, 38ea660.
 
 Unit on the knee at hot corners
    A 40/8 unit had a saturation voltage of 0.14 V at ss_cold and 0.20 V at
    the hot corners, so a copy at 0.2 V sat on the knee there. The unit is
-   now 60/6, with 0.116 V at ss_cold and 0.17 to 0.18 V hot.
+   now 60/6, with 0.120 V at ss_cold and 0.176 to 0.182 V hot. The 40/8
+   figures are from the schematic at 38ea660. Those of the 60/6 unit are
+   2 / (gm/ID) from the gm/ID tables at 13e4232.
 
 Start-up sense too weak
    After the unit change a one-finger sense device left the sense node at
    39 mV at ff_cold, only twice the pull-up current. Two unit fingers bring
-   it to 6 to 12 mV.
+   it to 6 to 12 mV. Schematic, 38ea660.
 
 Start-up not visible to .op
    An operating point lands on the running state even with the injection
@@ -36,7 +45,7 @@ Start-up not visible to .op
    start on junction leakage, after 95 us (ff_hot) and 0.61 ms (ss_hot), so
    the output at 1 ms alone would pass a broken start-up. The rows
    ``bias_start_20u`` and ``bias_settled_1m`` hold the voltage across Rs at
-   20 us and at 1 ms.
+   20 us and at 1 ms. Schematic, 38ea660.
 
 Regulation loop
 ---------------
@@ -44,17 +53,20 @@ Regulation loop
 Divider current over its budget
    Six rppd units of 2 um by 10 um give 1.33 kOhm each by the kit's sheet
    and end resistance (``design/size.py``), so the divider would carry
-   150.7 uA at tt, above the 100 to 150 uA that the plan gives it. The units
-   are 10.5 um long: 1.39 kOhm each and 144 uA, which keeps the no-load
-   phase margin at 59.7 degrees at ff_hot (``phase_margin_noload``, run of
-   2026-12-25, schematic).
+   150.7 uA at tt, above the 100 to 150 uA band that ``design/size.py``
+   checks. The units are 10.5 um long: 1.39 kOhm each and 144 uA, which
+   keeps the no-load phase margin at 59.4 degrees at ff_hot
+   (``phase_margin_noload``). The 10 um figures are from the kit's
+   equations at b8364a1, and those of the 10.5 um units at 13e4232. The
+   phase margin is from the loop testbench on the extracted core at
+   13e4232.
 
 Loop sign invisible to the operating point
    With REF and FB swapped at the pair, the dc bench still reported
    1.199 V at tt: the operating point of a loop with the wrong sign is an
    unstable equilibrium that .op finds all the same. The ota bench sweeps FB
    and holds the polarity in ``ota_polarity``, and the planted fault
-   ``swapped_pair_inputs`` checks that row.
+   ``swapped_pair_inputs`` checks that row. Schematic, 38ea660.
 
 Drawn core
 ----------
@@ -75,7 +87,8 @@ PCell runs racing on one temporary file
    under the other ("No such file or directory:
    '/tmp/via_stack_code_pre.py'"). ``layout/core.py`` now gives each PCell
    run its own temporary folder through TMPDIR. Four builds started at once
-   each wrote a GDS equal to the one from a build alone.
+   each wrote a GDS equal to the one from a build alone. Recorded with
+   45030c6.
 
 Core area of the first floorplan
    The first floorplan stacked the PMOS mirrors above the input pair, with
@@ -85,9 +98,11 @@ Core area of the first floorplan
    would have entered one channel from opposite sides at the same height.
    The mirrors now have their own channel between the pair and the n-well,
    and two Metal2 bridges (dfb and GATE) under both regions join the two
-   channels. The core is 316 um by 91 um (28,836 um2 from ``signoff extract
-   signoff/quietrail_core.toml qr_core``). DRC and LVS passed on both
-   floorplans.
+   channels. The core is 316 um by 91 um (28,836 um2). DRC and LVS passed
+   on both floorplans. The first floorplan's figures were recorded with
+   11b2369. The present size is the layout's box in the run of
+   ``signoff run signoff/quietrail_core.toml`` at 13e4232, which passed DRC
+   and LVS.
 
 Dummies beside drains and rs
    Shared tail sources in the ABBA rows leave a drain (dfb or GATE) at each
@@ -95,14 +110,16 @@ Dummies beside drains and rs
    the NMOS rows have rs on their outer diffusions. A dummy finger sharing
    one of these diffusions would keep one terminal off its rail, and LVS
    would count it as a device. Every dummy is a separate island 1 um from
-   its row, with all its terminals on VSS (NMOS) or VDD (PMOS).
+   its row, with all its terminals on VSS (NMOS) or VDD (PMOS). Layout at
+   13e4232.
 
 GATE wire load counted twice
    The schematic's 60 fF estimate on GATE covered the pair drain, the mirror
    and the pass device's gate fingers. With the core extracted, its own GATE
-   wiring (about 38 fF to other nets, read from the extracted netlist) comes
-   from the layout, so the estimate in qr_ldo_open was cut to 40 fF for the
-   route to the pass device and its 100 gate fingers.
+   wiring comes from the layout, so the estimate in qr_ldo_open was cut to
+   40 fF for the route to the pass device and its 100 gate fingers. The
+   GATE wiring of the core is 34 fF to other nets, summed from the netlist
+   extracted at 13e4232.
 
 Error budget
 ------------
@@ -115,7 +132,10 @@ Line term over the loop gain alone
    The budget testbench now opens the loop for AC with the DC path kept
    (1 GH in series, 1 kF to ground), reads the open-loop supply gain at 10 Hz
    (4.7 to 5.9 at tt), and averages the closed-loop sensitivity over 1.7 V and
-   1.9 V. The ratio is 0.94 to 1.01 over the five corners.
+   1.9 V. The ratio is 0.94 to 1.01 over the five corners. All figures are
+   from the budget testbench on the extracted core. The first term's
+   figures and the supply gains were recorded with ba2973b, and the ratios
+   come from the CI run at 45030c6.
 
 Supply branch in the control language
    The first version of the two-ended line run switched the supply inside a
@@ -135,7 +155,9 @@ Model PSRR high below the filter corner
    near 50 dB. The extraction now drives REF, GATE and VDD in turn and
    gives the model the reference input's capacitance and its two
    couplings. The largest difference over the sweep is 1.3 to 1.8 dB, near
-   1 to 2.5 kHz.
+   1 to 2.5 kHz. Every figure here compares the model with the extracted
+   core. The first model's figures were recorded with f09877a, and the
+   present difference comes from the CI run at 45030c6.
 
 Noise spectrum read from the wrong plot
    The first extraction decks read the noise spectrum from plot ``noise1``
@@ -170,7 +192,7 @@ Operating points falling back to a short transient
    operating point falls back to a 2 ms transient (``optran``) that charges
    the filter fully. The first point of a .dc sweep ignores .nodeset, so the
    line and load grid is run as separate operating points. No mismatch run
-   now falls back to the transient.
+   now falls back to the transient. Schematic, 38ea660.
 
 Load sink below ground
    An ideal current sink on OUT lets Newton's method drive the output
@@ -187,4 +209,4 @@ Worst PSRR frequency lost
    The psrr bench first looked up the frequency of its worst rejection by
    comparing each point with the value from ``meas ... min``. At tt no point
    compared equal and ``worst_mhz`` read 0. The bench now tracks the minimum
-   itself over the sweep (22.4 MHz at tt, extracted core).
+   itself over the sweep (22.4 MHz at tt, extracted core at 13e4232).

@@ -51,6 +51,20 @@ TITLES = {
     "budget_noise": "Total noise over the budgeted terms",
     "core_startup": "Core start-up from a 10 us ramp (30 seeds)",
     "core_area": "Core area",
+    "ref_function_tt": "Output at 3 mA on the trimmed internal reference, typical",
+    "ref_function": "Output at 3 mA on the trimmed internal reference",
+    "bgr_startup": "Bandgap start-up from a 10 us ramp (30 seeds)",
+    "bgr_stability": "Bandgap loop phase margin",
+    "la_function_tt": "OUTLA at 6 mA, typical",
+    "la_function": "OUTLA at 6 mA",
+    "la_phase_margin": "LA channel phase margin, 50 uA to 6 mA",
+    "rx_startup": "OUT 1 ms after a 10 us supply ramp, internal reference",
+    "rx_startup_la": "OUTLA 1 ms after a 10 us supply ramp, internal reference",
+    "ctrl_failures": "Control register testbench failures",
+    "ctrl_unknowns": "Control register outputs unknown after reset",
+    "flow_violations": "Control logic routing, DRC and antenna violations",
+    "flow_setup_slack": "Control logic setup slack, slow and fast corners",
+    "flow_hold_slack": "Control logic hold slack, slow and fast corners",
 }
 
 
@@ -72,7 +86,7 @@ def rows_of(config):
 
 
 # decimals by unit
-DECIMALS = {"V": 4, "uVrms": 1, "dB": 1, "deg": 1, "MHz": 2, "uA": 1, "mV": 1, "us": 2, "uV/K": 0, "": 2}
+DECIMALS = {"V": 4, "uVrms": 1, "dB": 1, "deg": 1, "MHz": 2, "uA": 1, "mV": 1, "us": 2, "ns": 3, "uV/K": 0, "": 2}
 
 
 # rows read closer than their unit's default
@@ -105,77 +119,150 @@ def limit_text(row, unit):
     return "reported"
 
 
-def source_of(config, row):
+def source_of(config, row, netlist):
+    if row["figure"].endswith("area_um2"):
+        return "layout"
     if config == "quietrail_core":
-        return "layout" if row["figure"].endswith("area_um2") else "extracted, core alone"
+        return f"{netlist}, core alone"
     if row["name"] == "model_psrr":
-        return "model and extracted"
+        return f"model and {netlist}"
     if row["figure"].startswith("model."):
-        return "model"
-    return "extracted"
+        return "model" if netlist == "extracted" else f"model of the {netlist}"
+    return netlist
 
 
-def report_of(config, run):
-    path = run / "build" / "signoff" / config / "report.json"
+# signoff heads each cell in a run's cells.spice with its name, and a drawn cell with its extractor too.
+# The netlist column of values.csv is not used: `signoff sim` writes schematic there for the extracted core.
+CORE = "qr_core"
+CORE_HEADING = re.compile(rf"(?m)^\* {CORE}(, extracted by \w+)?[ \t]*$")
+CORE_SUBCKT = re.compile(rf"(?im)^\.subckt\s+{CORE}\s")
+
+
+def netlist_of(folder):
+    """'extracted' or 'schematic': how qr_core ran in one run folder."""
+    cells = folder / "cells.spice"
+    try:
+        text = cells.read_text()
+    except OSError as error:
+        raise ResultsError(f"no readable cells file {cells}: {error.strerror}") from None
+
+    # command benches leave no run.sp and include the cells through $SIGNOFF_NETLIST
+    deck = folder / "run.sp"
+    if deck.exists():
+        try:
+            own = deck.read_text()
+        except OSError as error:
+            raise ResultsError(f"no readable deck {deck}: {error.strerror}") from None
+        if not re.search(r'(?im)^\.include\s+"?cells\.spice"?\s*$', own):
+            raise ResultsError(f"{deck} does not include cells.spice")
+        if CORE_SUBCKT.search(own):
+            raise ResultsError(f"{deck} holds a {CORE} of its own")
+
+    headings = CORE_HEADING.findall(text)
+    if len(headings) != 1 or len(CORE_SUBCKT.findall(text)) != 1:
+        raise ResultsError(f"{cells} holds {len(headings)} headed copies of {CORE}, not one")
+    return "extracted" if headings[0] else "schematic"
+
+
+def folder_of(spec, row, where):
+    """signoff names a run's folder after its corner, at values and sample, with '_' for spaces and '='."""
+    folder = spec / row["figure"].split(".")[0] / re.sub(r"[ =]", "_", where)
+    if not folder.is_dir():
+        raise ResultsError(f"row {row['name']}: no run folder {folder} for {where}")
+    return folder
+
+
+def row_netlist(spec, row, found):
+    """The netlist of every run behind a row, which must be one and the same."""
+    if not found:
+        raise ResultsError(f"row {row['name']} has a figure but no value in {spec / 'values.csv'}")
+    runs = {}
+    for where, _ in found:
+        runs.setdefault(netlist_of(folder_of(spec, row, where)), []).append(where)
+    if len(runs) > 1:
+        mixed = "; ".join(f"{kind} at {', '.join(places)}" for kind, places in sorted(runs.items()))
+        raise ResultsError(f"row {row['name']} ran on different netlists: {mixed}")
+    return next(iter(runs))
+
+
+def report_of(folder):
+    path = folder / "report.json"
     try:
         report = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise ResultsError(f"no readable report {path}: {error}") from None
+    if not isinstance(report, dict) or "verdict" not in report or not isinstance(report.get("figures"), dict) \
+            or not isinstance(report.get("checks"), dict):
+        raise ResultsError(f"{path} holds no verdict, figures and checks")
+    try:
+        items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
+    except (AttributeError, KeyError, TypeError):
+        raise ResultsError(f"{path} holds a spec item without a name") from None
+
     values = {}
-    table = path.parent / "spec" / "values.csv"
+    table = folder / "spec" / "values.csv"
     try:
         with open(table, newline="") as handle:
             for entry in csv.DictReader(handle):
                 values.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise ResultsError(f"no readable value table {table}: {error}") from None
-    items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
     return report, values, items
+
+
+def config_lines(config, rows, corners, folder):
+    """Table lines of one configuration from its run in folder (build/signoff/CONFIG), and its verdict."""
+    report, values, items = report_of(folder)
+    lines = []
+    stretch = {row["figure"]: row for row in rows if row.get("stretch") and row.get("min", row.get("max")) is not None}
+    for row in rows:
+        name = row["name"]
+        if row.get("stretch") and row["figure"] in {other["figure"] for other in rows if not other.get("stretch")}:
+            continue
+        if name not in TITLES:
+            raise ResultsError(f"row {name} has no title in doc/results.py")
+        unit = row.get("unit", "")
+        limit = limit_text(row, unit)
+        if (twin := stretch.get(row["figure"])) is not None and twin is not row:
+            limit += f" (stretch {twin.get('min', twin.get('max')):g})"
+        figure = report["figures"].get(f"spec.{name}")
+        found = values.get(name, [])
+        if figure is None:
+            status = items.get(name, {}).get("text", "no figure")
+            lines.append((TITLES[name], limit, "not measured", "", "", "not run", status))
+            continue
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)):
+            raise ResultsError(f"figure spec.{name} is {figure!r}, not a number")
+        netlist = None if row["figure"].endswith("area_um2") else row_netlist(folder / "spec", row, found)
+
+        # the corner is the one whose value is the figure; statistics name theirs in the text
+        corner = ""
+        text = items.get(name, {}).get("text", "")
+        if match := re.search(r"\) at (.+?)(?:;|$)", text):
+            corner = match[1]
+        elif found:
+            corner = min(found, key=lambda entry: abs(entry[1] - figure))[0]
+        corner = re.sub(r" iload=(\S+)", load_text, corner)
+        corner = re.sub(r",? ?3sigma of 30 samples|,? ?sigma of 30 samples", "", corner)
+        corner = re.sub(r" sample \d+", "", corner)
+        if corner.split(",")[0] not in corners:
+            corner = ""
+        spread = ""
+        if len(found) > 1 and "samples" not in row:
+            least, most = min(value for _, value in found), max(value for _, value in found)
+            spread = f"{number(least, unit, name)} to {number(most, unit, name)}"
+        status = items.get(name, {}).get("status", "stretch" if row.get("stretch") else "")
+        lines.append((TITLES[name], limit, f"{number(figure, unit, name)} {unit}".strip(), corner, spread,
+                      source_of(config, row, netlist), status))
+    return lines, report["verdict"]
 
 
 def table(run):
     lines, verdicts = [], {}
     for config in CONFIGS:
-        report, values, items = report_of(config, run)
-        verdicts[config] = report["verdict"]
         rows, corners = rows_of(config)
-        stretch = {row["figure"]: row for row in rows if row.get("stretch") and row.get("min", row.get("max")) is not None}
-        for row in rows:
-            name = row["name"]
-            if row.get("stretch") and row["figure"] in {other["figure"] for other in rows if not other.get("stretch")}:
-                continue
-            if name not in TITLES:
-                raise ResultsError(f"row {name} has no title in doc/results.py")
-            unit = row.get("unit", "")
-            limit = limit_text(row, unit)
-            if (twin := stretch.get(row["figure"])) is not None and twin is not row:
-                limit += f" (stretch {twin.get('min', twin.get('max')):g})"
-            figure = report["figures"].get(f"spec.{name}")
-            found = values.get(name, [])
-            if figure is None:
-                status = items.get(name, {}).get("text", "no figure")
-                lines.append((TITLES[name], limit, "not measured", "", "", source_of(config, row), status))
-                continue
-
-            # the corner is the one whose value is the figure; statistics name theirs in the text
-            corner = ""
-            text = items.get(name, {}).get("text", "")
-            if match := re.search(r"\) at (.+?)(?:;|$)", text):
-                corner = match[1]
-            elif found:
-                corner = min(found, key=lambda entry: abs(entry[1] - figure))[0]
-            corner = re.sub(r" iload=(\S+)", load_text, corner)
-            corner = re.sub(r",? ?3sigma of 30 samples|,? ?sigma of 30 samples", "", corner)
-            corner = re.sub(r" sample \d+", "", corner)
-            if corner.split(",")[0] not in corners:
-                corner = ""
-            spread = ""
-            if len(found) > 1 and "samples" not in row:
-                least, most = min(value for _, value in found), max(value for _, value in found)
-                spread = f"{number(least, unit, name)} to {number(most, unit, name)}"
-            status = items.get(name, {}).get("status", "stretch" if row.get("stretch") else "")
-            lines.append((TITLES[name], limit, f"{number(figure, unit, name)} {unit}".strip(), corner, spread,
-                          source_of(config, row), status))
+        found, verdicts[config] = config_lines(config, rows, corners, run / "build" / "signoff" / config)
+        lines += found
     return lines, verdicts
 
 

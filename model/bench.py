@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import extract
 
 ROOT = extract.ROOT
@@ -145,6 +147,33 @@ def compile_model(folder):
     return target
 
 
+def psrr_errors(model_100k_db, transistor_100k_db, model_curve, transistor_curve):
+    """The model's PSRR error at 100 kHz, and its largest error over the sweep with the frequency of it.
+
+    The curves are the wrdata files of both runs, or (frequency, rejection) arrays.
+    """
+    curves = []
+    for curve in (model_curve, transistor_curve):
+        if isinstance(curve, (str, Path)):
+            frequency, values = extract.read_table(curve, 1)
+            curve = (frequency, values[:, 0])
+        frequency, values = (np.asarray(part, dtype=float) for part in curve)
+        if frequency.ndim != 1 or frequency.shape != values.shape or len(frequency) < 3:
+            raise extract.ExtractError(f"a psrr curve of {frequency.shape} and {values.shape} points")
+        if not (np.all(np.isfinite(values)) and np.all(frequency > 0)):
+            raise extract.ExtractError("a psrr curve holds a value that is not finite or a frequency not above 0")
+        curves.append((frequency, values))
+    (frequency, model), (other, transistors) = curves
+    if len(frequency) != len(other) or not np.all(np.abs(frequency / other - 1) < 1e-6):
+        raise extract.ExtractError("the two psrr sweeps differ in frequency")
+
+    # the whole sweep, point by point
+    difference = np.abs(model - transistors)
+    worst = int(difference.argmax())
+    return {"psrr100k_err_db": abs(model_100k_db - transistor_100k_db),
+            "psrr_sweep_err_db": float(difference[worst]), "psrr_sweep_err_khz": float(frequency[worst] / 1e3)}
+
+
 def run(where):
     folder = Path(where["folder"])
     osdi = compile_model(folder)
@@ -168,18 +197,9 @@ def run(where):
     for name, value in (("model", model["vout_v"]), ("transistors", transistors["transistor_vout_v"])):
         if not 1.1 < value < 1.3:
             raise extract.ExtractError(f"the {name} settle at {value:.4g} V, not in regulation")
-    error = abs(model["psrr100k_db"] - transistors["transistor_psrr100k_db"])
-
-    # the whole sweep, point by point
-    frequency, model_curve = extract.read_table(folder / "model_psrr.dat", 1)
-    other, transistor_curve = extract.read_table(folder / "transistor_psrr.dat", 1)
-    if len(frequency) != len(other) or not (abs(frequency / other - 1) < 1e-6).all():
-        raise extract.ExtractError("the two psrr sweeps differ in frequency")
-    difference = abs(model_curve[:, 0] - transistor_curve[:, 0])
-    worst = int(difference.argmax())
-
-    return [("psrr100k_err_db", error), ("psrr_sweep_err_db", float(difference[worst])),
-            ("psrr_sweep_err_khz", float(frequency[worst] / 1e3))] + list(model.items()) + list(transistors.items()) + [
+    errors = psrr_errors(model["psrr100k_db"], transistors["transistor_psrr100k_db"], folder / "model_psrr.dat",
+                         folder / "transistor_psrr.dat")
+    return list(errors.items()) + list(model.items()) + list(transistors.items()) + [
         ("noise_ratio", model["noise_uvrms"] / transistors["transistor_noise_uvrms"])]
 
 

@@ -178,10 +178,13 @@ def read_data(path, points, stop_ns):
     if not lines or lines[0].split() != COLUMNS:
         raise Failed(f"{shown(path)} does not start with the columns {' '.join(COLUMNS)}")
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
     except ValueError as error:
         raise Failed(f"{shown(path)} holds a line that is not numbers: {error}") from None
-    if table.ndim != 2 or table.shape[1] != len(COLUMNS) or len(table) < 2:
+    if ragged := sorted({len(row) for row in rows} - {len(COLUMNS)}):
+        raise Failed(f"{shown(path)} holds rows of {ragged[0]} numbers, not rows of {len(COLUMNS)}")
+    table = np.array(rows)
+    if table.ndim != 2 or len(table) < 2:
         raise Failed(f"{shown(path)} holds {table.shape} numbers, not rows of {len(COLUMNS)}")
     if not np.all(np.isfinite(table)):
         raise Failed(f"{shown(path)} holds a value that is not finite")
@@ -297,7 +300,7 @@ def write_record(corners, results, shared, points, misses, stamp):
         "``build/records/runs`` and the model testbench's own runs are in ``build/records/CORNER``.",
         "",
         f"The regulator's output is recorded under {duration_us:g} us of pseudo-random receiver load, on the "
-        "Verilog-A model (``model/quietrail.va``) at every corner of the specification and on the transistors "
+        "Verilog-A model (``model/quietrail.va``) at every corner listed under Corners below and on the transistors "
         f"at {TYPICAL} over the first {SHARED_NS / 1000:g} us. The model's parameters at each corner are the "
         "card that the model testbench writes. On the transistors, qr_core is the netlist extracted from its "
         "layout and the other blocks run from their schematics, as in the other whole-regulator testbenches.",

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 
 import numpy as np
@@ -20,6 +21,14 @@ def test_case_table_follows_its_curve(table):
         expected = ekv(l_um, curve["vgs"])
         for name in gmid.QUANTITIES:
             assert curve[name] == pytest.approx(expected[name], rel=1e-6)
+
+
+def test_case_table_is_its_generators_output(tmp_path):
+    spec = importlib.util.spec_from_file_location("write_table", EKV / "write_table.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    written = generator.write(tmp_path)
+    assert written.read_bytes() == (EKV / "nmos_tt.csv").read_bytes()
 
 
 # lookups
