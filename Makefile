@@ -62,16 +62,22 @@ signoff:
 sim:
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
-# each block's shortest bench at the corner crossings, recorded in doc/crossings.rst;
-# SCHEMATIC=1 keeps qr_core on its schematic
+# each block's shortest bench and the psrr, noise and loadstep benches at the corner crossings,
+# recorded in doc/crossings.rst; PARALLEL runs at once with one ngspice each, SCHEMATIC=1
+# keeps qr_core on its schematic
+PARALLEL ?= 2
+CROSSINGS_OUT ?= build/crossings
 .PHONY: crossings
 crossings: venv layout
-	$(PYTHON) design/crossings.py $(if $(SCHEMATIC),--schematic)
+	$(PYTHON) design/crossings.py --parallel $(PARALLEL) --out $(CROSSINGS_OUT) $(if $(SCHEMATIC),--schematic)
 
-# the datasheet's curves in doc/, outside ci; each bench writes its own curve file
+# the datasheet's curves in doc/, outside ci; each bench writes its own curve file and
+# runs on at most JOBS ngspice processes
+JOBS ?= 2
+PLOTS_OUT ?= build/plots
 .PHONY: plots
 plots: venv layout
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --jobs $(JOBS) --out $(PLOTS_OUT)
 
 # the 100 us pseudo-random load on the model at every corner and on the transistors at tt,
 # recorded in doc/records.rst, outside ci

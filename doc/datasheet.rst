@@ -80,7 +80,7 @@ Operating conditions
 
 The five corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot
 (1.7 V, 105 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 105 C). Mismatch
-runs use 30 fixed seeds at every corner.
+runs use 30 fixed seeds, on the rows listed under Not run or not met.
 
 Electrical characteristics
 --------------------------
@@ -111,6 +111,37 @@ The drawn core has zero DRC violations and matches its schematic in LVS.
 as 16.99 um, against the 20 um of LU.b, and finds no wide-metal spacing
 violation.
 
+Not run or not met
+^^^^^^^^^^^^^^^^^^
+
+These checks are not run, or these targets are missed:
+
+- Antenna and density rules are not run on the drawn core. The DRC check of
+  the sign-off tool runs the kit's KLayout deck with the antenna rules
+  aside, and density is met by the chip's fill, not by a block.
+- The core's own start-up testbench (corestart) loads GATE with a kit PMOS
+  of the pass device's size (2000/0.45 um in 100 fingers, its drain driven
+  to 1.2 V). That device is in no layout, because qr_pass is not drawn.
+- Only qr_core is drawn. qr_rcf, qr_pass, qr_miller and qr_fb run from their
+  schematics with estimated wire loads, and the core is extracted with
+  capacitance only.
+- The design aimed for a 2.2 MHz crossover at the slowest corner to give the
+  26 dB PSRR stretch row some margin. The crossover reaches 2.14 MHz at
+  ss_hot, where the stretch row still reads 26.2 dB.
+- Mismatch runs on the accuracy rows and the core's start-up at every
+  corner, and on the error budget's offset and divider shares at tt alone.
+  Every other row runs without mismatch.
+- The corner crossings (``make crossings``, outside CI) run eight
+  testbenches at six crossings of the supply, temperature and process
+  ranges. In the run of 2026-12-25 recorded in ``doc/crossings.rst`` no row
+  was missed, and PSRR at 100 kHz was 26.5 dB at its worst crossing
+  (ff_hot_wcs). Skewed MOS corners (sf, fs), the other supply end, split
+  passives, the model and budget testbenches and the accuracy rows are left
+  out there, each for the reason given in the record.
+- The rows of the receiver supply (qr_rx) are in the locked limits but
+  came after the CI run of the table. Its parts are not built yet, so those
+  rows stand in ``signoff/pending``.
+
 Curves
 ------
 
@@ -130,9 +161,9 @@ gain and a 2.70 MHz crossover on the transistors, which puts that pole near
 is the gate's supply ripple coupled into the filtered reference by the input
 pair's gate-drain capacitance. Above the crossover the supply reaches the
 output with slight gain. In the runs of this plot (``make plots`` at commit
-dab331d, extracted) the worst rejection is -1.5 dB at 22.4 MHz (tt), -1.4 dB
-at 20 MHz (ss_hot) and -1.0 dB at 20 MHz (ff_hot). No row of the
-specification covers that band. The dashed curve is the model at tt.
+354c469 with uncommitted changes, extracted) the worst rejection is -1.5 dB
+at 22.4 MHz (tt), -1.4 dB at 20 MHz (ss_hot) and -1.0 dB at 20 MHz (ff_hot).
+No row of the specification covers that band. The dashed curve is the model at tt.
 
 Output noise
 ^^^^^^^^^^^^
@@ -150,14 +181,22 @@ Loop gain
 
 The loop gain is measured with a Middlebrook probe between FBO and FBI. At no
 load only the divider's 144 uA flows in the pass device, so the output pole
-is lowest and the phase margin is least.
+is lowest and the phase margin is least. The plot runs the loop testbench at
+every corner and draws tt beside the corner where each phase-margin row
+comes nearest its limit in that run: ff_hot, with 59.4 degrees at no load
+and 64.1 degrees at 50 uA. The dashed and dotted red lines are the phases at
+which the margin would meet its limit (50 degrees from 50 uA to 3 mA,
+45 degrees at no load).
 
 Load step
 ^^^^^^^^^
 
 .. image:: loadstep.png
 
-The load steps from 0.3 to 3 mA and back with 1 us edges.
+The load steps from 0.3 to 3 mA and back with 1 us edges. The plot runs the
+load-step testbench at every corner and draws tt beside the corner with the
+largest undershoot in that run (ss_hot, 27.1 mV), against the 100 mV limit
+below the settled 0.3 mA output.
 
 Start-up
 ^^^^^^^^
@@ -168,7 +207,10 @@ The supply ramps from 0 V in 10 us with no load. The bias reference starts
 within 10 us. The output follows the filtered reference, so the start-up is
 soft. While REFF is below the pair's input range the output rests near
 0.45 V, and from about 50 us at tt it rises as 1.2 times REFF with the
-filter's time constant.
+filter's time constant. The plot runs the start-up testbench at every corner
+and draws tt beside the corner with the largest filter time constant in that
+run (ss_cold, 119.5 us). The dotted red curve is REFF of an ideal filter at
+the 140 us limit, and the red bar is the 1.176 to 1.224 V window at 1 ms.
 
 Core layout
 ^^^^^^^^^^^

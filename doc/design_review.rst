@@ -1,18 +1,18 @@
 Design review
 =============
 
-The plan (block diagram, budgets and locked limits) was reviewed before any
-circuit existed by reviewers who had only the specification and the plan. They
-worked concrete cases by hand and reported only faults they could show. A second
-reading of the plan and the specification added the start-up case S1. Each
-finding below is held by a test or a signoff row, named in the last column.
-Simulated figures in the Fix column come from ``signoff run
-signoff/quietrail.toml`` (run of 2026-12-25) on the schematic; the figures of
-the Failing case column are the reviewers' hand estimates of the plan.
+Each row below is a hazard of the regulator or of its verification: the case
+that fails without the fix, its severity, the fix as built, and the row, test
+or run that covers it. Figures in the Failing case column are estimates of the
+unfixed design unless a run is named. Figures in the Covered by column come
+from the CI run at commit 45030c6 (``bash .ci/run`` in a fresh clone, which
+ran ``signoff run`` on ``signoff/quietrail.toml`` and
+``signoff/quietrail_core.toml``, both SIGNOFF PASS), with qr_core extracted
+from its layout. A row covered by reading alone says so.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 9 40 30 26
+   :widths: 5 8 36 28 28
 
    * - Id
      - Severity
@@ -21,130 +21,133 @@ the Failing case column are the reviewers' hand estimates of the plan.
      - Covered by
    * - R1
      - high
-     - A Miller capacitor of 4 pF or less with gm1 near 180 uS puts the
-       crossover at 6 to 24 MHz, beyond the light-load output pole, so the
-       50 uA phase margin falls to 30 to 48 degrees. Tuning Rz to that pole
-       makes the 3 mA loop cross unity again near 30 MHz.
-     - Cc is derived from the crossover, Cc = gm1 / (2 pi 1.2 UGF), giving
-       8.9 pF (77 x 77 um cap_cmim). Rz is 2.6 kOhm, below 1 / (beta gm1), so
-       its zero stays in the left half plane above the crossover.
-     - ``phase_margin`` at 50u, 300u, 1m and 3m at every corner;
-       ``design/size.py``
+     - With gm1 near 180 uS and a Miller capacitor of 4 pF or less, the
+       crossover lands at 6 to 24 MHz, beyond the light-load output pole,
+       and the 50 uA phase margin falls to 30 to 48 degrees. An Rz tuned to
+       that pole makes the 3 mA loop cross unity again near 30 MHz.
+     - Cc is derived from the crossover, Cc = gm1 / (2 pi 1.2 UGF), and is
+       8.9 pF of cap_cmim (77 x 77 um). Rz is 2.6 kOhm of rppd, below
+       1 / (beta gm1), so its zero stays in the left half plane above the
+       crossover.
+     - ``phase_margin`` at 50 uA, 300 uA, 1 mA and 3 mA at every corner,
+       64.1 degrees worst (ff_hot, 50 uA), CI run at 45030c6.
+       ``tests/test_size.py`` holds the Cc and Rz equations of
+       ``design/size.py``.
    * - R2
      - medium
-     - With a 20 uA divider the pass device idles at 20 uA, its output pole
-       falls below the crossover and the unloaded loop rings with about
-       20 degrees of margin at ff_hot. The start-up run does not excite the loop, so
-       it cannot show this.
-     - The divider carries 144 uA (six 1.39 kOhm rppd units), the least pass
-       current, which holds the no-load output pole above the crossover.
+     - With a 20 uA divider the pass device idles at 20 uA with no load.
+       Its output pole falls toward the crossover, and the unloaded loop
+       rings with about 20 degrees of margin at ff_hot. The start-up run does
+       not excite the loop, so it cannot show this.
+     - The divider carries 144 uA at tt (six 1.39 kOhm rppd units), the
+       least current of the pass device.
      - ``phase_margin_noload`` (at least 45 degrees at iload = 0, every
-       corner)
+       corner), 59.4 degrees worst (ff_hot), CI run at 45030c6.
    * - R3
      - medium
      - A 1 kHz reference filter becomes a 255 us time constant at ss_cold
-       (rhigh wcs and cold, MIM wcs), and OUT is still 24 mV low at 1 ms.
-     - The filter is 7.1 MOhm of rhigh and 10.1 pF of cap_cmim, 75 us at tt
-       and 119 us at ss_cold against a 140 us ceiling.
-     - ``startup`` at every corner; ``filter_tau`` (at most 140 us)
+       (rhigh at wcs and cold, MIM at wcs), and OUT is still 24 mV low at
+       1 ms.
+     - The filter is 7.1 MOhm of rhigh and 10.1 pF of cap_cmim, with a time
+       constant of at most 140 us at every corner.
+     - ``filter_tau``, 119.5 us worst (ss_cold), and ``startup``, 1.2013 to
+       1.2024 V at 1 ms, CI run at 45030c6.
    * - R4
      - high
      - PSRR at 100 kHz is about 20 log(1 + UGF / 100 kHz). A 1 MHz crossover
        at tt drops to 0.82 MHz at the slow corners and gives 18.4 to 19 dB
        against 20 dB.
-     - The crossover is at least 1.5 MHz at the slowest corner (2.7 MHz at
-       tt). The constant-gm bias holds gm1 over temperature.
-     - ``psrr_100k``, ``psrr_100k_stretch`` and ``ugf_floor`` (at least
-       1.5 MHz at 3 mA) at every corner
+     - The crossover is at least 1.5 MHz at the slowest corner and aimed at
+       2.7 MHz at tt. The constant-gm bias holds gm1 over temperature. The
+       2.2 MHz aimed for at the slowest corner for the 26 dB stretch row is
+       not reached (2.14 MHz at ss_hot).
+     - ``psrr_100k`` and ``psrr_100k_stretch``, 26.2 dB worst (ss_hot), and
+       ``ugf_floor`` (at least 1.5 MHz at 3 mA), 2.14 MHz worst (ss_hot), CI
+       run at 45030c6.
    * - R5
      - medium
-     - An ammeter or a device probe inside qr_core names nothing once the
-       core is extracted, so the figure that shows the bias started would be
-       lost or void.
-     - Bias health is read from nets: the voltage across Rs (net ``rs`` of
-       qr_bias) and the tail node (net ``tail`` of qr_ota).
-     - every bench prints ``vrs_mv`` and ``tail_v``; the decks use no device
-       probe
+     - An ammeter inside qr_core is an ideal element that LVS refuses, and a
+       device probe names nothing once the core is extracted, so the figure
+       that shows the bias started would be void or lost.
+     - Bias health is read from nets of qr_core itself: the voltage across
+       Rs (net ``rs``) and the tail node (net ``tail``). No ammeter sits
+       inside qr_core, and no testbench holds a device probe.
+     - ``bias_start_20u``, ``bias_settled_1m`` and the operating-point bias
+       rows of the noise, psrr and loop testbenches, all read from
+       ``v(xdut.xopen.xcore.rs)`` on the extracted core, 274 uV/K worst
+       (ss_hot), CI run at 45030c6.
    * - R6
      - medium
-     - The drawn core has no locked limits of its own yet, so its DRC and
-       LVS would be judged under limits the project writes itself.
-     - The core's analog configuration waits for its own locked limits file.
-     - listed in ``signoff/pending`` under ``quietrail_core``
+     - Without locked limits of its own, the drawn core's DRC and LVS would
+       be judged under limits that the project writes itself.
+     - The lock holds the core's limits (kind analog, the five corners,
+       ``core_startup`` and ``core_area`` on qr_core alone), and
+       ``signoff/quietrail_core.toml`` includes their copy.
+     - ``signoff run signoff/quietrail_core.toml``, CI run at 45030c6: zero
+       DRC errors, LVS match, ``core_startup`` 8.07 us worst (ss_hot, 30
+       samples).
    * - R7
      - low
-     - The noise budget blamed pair area for the band noise. With an
-       offset-sized pair, flicker noise falls below thermal noise above
-       about 30 kHz, so gm1 sets the band noise.
-     - Noise budget rewritten: first stage 40, divider 15, filter 15, pass
-       and bias 10 uVrms.
-     - ``noise`` and ``noise_stretch`` at every corner
+     - The noise budget blamed pair area for the band noise. With a pair
+       sized for offset, flicker noise falls below thermal noise above about
+       30 kHz, so gm1 sets the band noise.
+     - The budget gives 40 uVrms to the first stage, 15 to the divider, 15
+       to the filter and 10 to the pass device and bias.
+     - ``noise`` and ``noise_stretch``, 45.4 uVrms worst (ff_hot), and
+       ``budget_amplifier_noise``, 1.04 to 1.08, CI run at 45030c6.
    * - R8
      - medium
-     - A loop probe cannot be placed inside qr_ldo, and a loop deck rebuilt
-       from the blocks loses the wire loads on FB and GATE.
+     - A loop probe cannot be placed inside qr_ldo, where FB is no port, and
+       a loop deck rebuilt from the blocks loses the wire loads on FB and
+       GATE, so ``phase_margin`` would judge a netlist that no other
+       testbench uses.
      - qr_ldo_open holds every block and wire load with the feedback net
-       split into FBO and FBI. qr_ldo joins them, so every bench shares one
-       netlist.
-     - ``benches/loop.sp`` on qr_ldo_open; every other bench on qr_ldo
+       split into FBO and FBI. qr_ldo is qr_ldo_open with FBO and FBI
+       joined.
+     - The loop rows on qr_ldo_open, CI run at 45030c6. Every other
+       whole-regulator testbench instantiates qr_ldo or qr_ldo_open from the
+       same cell files.
    * - R9
      - medium
-     - With REF on the mirror's diode side a rise in FB lowers GATE. The
-       loop latches near VDD in any transient, yet the DC operating point
-       still sits at 1.2 V, so ``function_tt`` alone cannot see it.
+     - With REF on the mirror's diode side a rise in FB lowers GATE, and the
+       loop latches near VDD in any transient. The DC operating point still
+       sits at 1.2 V, so ``function_tt`` alone cannot see it.
      - FB drives the diode-side device and REF the output-side device.
      - ``ota_polarity`` (GATE rises by at least 0.5 V as FB sweeps 0.96 to
-       1.04 V), with the planted fault ``swapped_pair_inputs``
+       1.04 V), 1.2816 V worst (ss_hot), and the planted fault
+       ``swapped_pair_inputs``, caught, CI run at 45030c6.
    * - S1
      - medium
      - A weak start-up that leaves the bias at 0.1 uA instead of 5 uA, or a
        bias that starts only at 500 us, still lets the unloaded output reach
-       1.2 V by 1 ms. The AC benches start from an operating point that finds
-       the healthy state, so PSRR would fall to about 2 dB unnoticed.
+       1.2 V by 1 ms. The AC testbenches start from an operating point that
+       finds the healthy state, so PSRR would fall to about 2 dB unnoticed.
      - The voltage across Rs over absolute temperature is held between 230
-       and 370 uV/K at 20 us and at 1 ms of the start-up run. The design
-       value is 274 to 320 uV/K over the corners, and a 0.1 uA bias reads
-       below 10 uV/K.
-     - ``bias_start_20u`` and ``bias_settled_1m`` at every corner
-
-Second round
-------------
-
-The first circuit was read as netlists, decks and waveforms, and the plan's
-sections on the drawn core, the error budget and the model were read against
-the specification and the sign-off tool's manual. The findings below were
-fixed in the plan before the core was drawn.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 9 40 30 26
-
-   * - Id
-     - Severity
-     - Failing case
-     - Fix
-     - Covered by
+       and 370 uV/K at 20 us and at 1 ms of the start-up run. A 0.1 uA bias
+       reads below 10 uV/K.
+     - ``bias_start_20u`` and ``bias_settled_1m`` at every corner, 274 to
+       320 uV/K, CI run at 45030c6.
    * - R10
      - high
-     - The extracted core is one flat netlist, and a probe through qr_ldo
-       such as ``v(xdut.xopen.xcore.xota.tail)`` names no vector once it is
+     - The extracted core is one flat netlist. A probe through qr_ldo such as
+       ``v(xdut.xopen.xcore.xota.tail)`` names no vector once the core is
        extracted, so every whole-regulator run would be void.
      - qr_ota brings its tail out as port TAIL and qr_bias its Rs node as
        port RS. qr_core wires them to its own nets ``tail`` and ``rs``, the
        layout labels ``tail``, ``rs`` and ``NB`` in its top cell, and every
-       bench probes ``v(xdut.xopen.xcore.tail)`` and
+       testbench probes ``v(xdut.xopen.xcore.tail)`` and
        ``v(xdut.xopen.xcore.rs)``.
-     - every whole-regulator bench of ``signoff/quietrail.toml`` on the
-       extracted core; the ota bench at tt gave 1.433 V with and without
-       ``--schematic``
+     - Every whole-regulator row of ``signoff/quietrail.toml`` on the
+       extracted core, CI run at 45030c6.
    * - R11
      - high
-     - The planted fault ``swapped_pair_inputs`` patched only the schematic,
-       which the benches no longer simulate once qr_core has its layout, so
-       it would go uncaught.
-     - The patch also swaps the pair's gate straps in ``layout/core.py``, and
-       the fault's build step remakes the GDS.
-     - the fault ``swapped_pair_inputs`` on ``ota_polarity``
+     - The planted fault ``swapped_pair_inputs`` patched only the
+       schematic, which the testbenches no longer simulate once qr_core has
+       its layout, so the fault would go uncaught.
+     - The patch also swaps the pair's gate straps in ``layout/core.py``,
+       and the fault's build step remakes the GDS.
+     - The fault ``swapped_pair_inputs`` on ``ota_polarity``, caught, CI run
+       at 45030c6.
    * - R12
      - medium
      - A pair finger moved out of the centroid but still wired to its own
@@ -153,56 +156,63 @@ fixed in the plan before the core was drawn.
        point within 20 um of a tie.
      - The layout fault is a finger of the FB device whose drain is strapped
        to GATE, which LVS sees as 9 fingers against 7.
-     - the fault ``pair_finger_strapped`` on ``lvs`` in
-       ``signoff/quietrail_core.toml``
+     - The fault ``pair_finger_strapped`` on ``lvs`` of
+       ``signoff/quietrail_core.toml``, caught, CI run at 45030c6.
    * - R13
      - medium
      - A circuit fault cannot fail the model's error row, because the model
        takes its parameters from the same faulted blocks.
-     - The model bench prints its own UGF and PSRR at 100 kHz, held by rows
-       at 1.5 MHz and 20 dB, and the circuit fault is aimed at one of them.
-       With two of the four tail units dropped, ``signoff sim`` of the model
-       bench at ss_hot gave a model UGF of 1.21 MHz against 2.15 MHz, while
-       the error row read 0.03 dB.
-     - the fault ``tail_units_dropped`` on ``model_ugf``
+     - The model testbench prints its own UGF and PSRR at 100 kHz, held by
+       rows at 1.5 MHz and 20 dB, and the circuit fault is aimed at the UGF
+       row.
+     - ``model_ugf``, 2.15 MHz worst (ss_hot), ``model_psrr_floor``,
+       26.2 dB worst (ss_hot), and the fault ``tail_units_dropped`` on
+       ``model_ugf``, caught, CI run at 45030c6.
    * - R14
      - low
      - A start-up inject NMOS placed in the PMOS n-well extracts as a well
        tie, so the extracted core would lose its start-up pull-down.
      - The inject device sits in the NMOS unit array beside the sense
        device, inside the substrate-tie ring.
-     - LVS of qr_core; ``core_startup`` in 30 samples at every corner
+     - LVS of qr_core, and ``core_startup`` over 30 samples at every corner,
+       8.07 us worst (ss_hot), CI run at 45030c6.
    * - R15
      - medium
-     - The noise, psrr and loop benches start from .op and print the bias
-       figures without holding them. An operating point in the dead bias
-       state reads a quiet output and passes.
-     - Each of these benches holds its output at the operating point within
-       1.176 to 1.224 V and the voltage across Rs within 230 to 370 uV/K.
+     - The noise, psrr and loop testbenches start from .op. Printing the
+       bias figures without holding them lets an operating point in the dead
+       bias state read a quiet output and pass.
+     - Each of these testbenches holds its output at the operating point
+       within 1.176 to 1.224 V and the voltage across Rs within 230 to
+       370 uV/K.
      - ``noise_op_out``, ``noise_op_bias``, ``psrr_op_out``,
        ``psrr_op_bias``, ``loop_op_out`` and ``loop_op_bias`` at every
-       corner
+       corner, outputs 1.2004 to 1.2024 V and 274 to 320 uV/K, CI run at
+       45030c6.
    * - R16
      - low
-     - Rz's rppd body in qr_miller was tied to the global node 0, a hidden
+     - Rz's rppd body in qr_miller tied to the global node 0 is a hidden
        connection that a drawn top level or another ground would not see.
-     - qr_miller has a VSS port like the other blocks.
-     - the dc and loop benches
+     - qr_miller has a VSS port like the other blocks, and Rz's body is on
+       it.
+     - Reading only (``cells/qr_miller.spice``). Every testbench grounds VSS
+       at node 0, so no row or test would fail with the body back on node 0.
    * - R17
      - low
-     - ``make check`` stopped on a missing pytest on a machine with only the
+     - ``make check`` stops on a missing pytest on a machine with only the
        system's Python.
-     - ``requirements.txt`` pins the packages, and the Makefile installs them
-       into ``build/venv`` before it uses them. ``.ci/run`` calls the same
-       targets.
-     - ``.ci/run`` in a fresh clone with an empty HOME
+     - ``requirements.txt`` pins the packages, and the Makefile installs
+       them into ``build/venv`` before it uses them. ``.ci/run`` calls the
+       same targets.
+     - CI run at 45030c6, in which ``.ci/run`` installs no Python package
+       itself (only make, patch, python3 and python3-venv) and ``make
+       check`` runs pytest from ``build/venv``.
    * - R18
      - low
      - Above the crossover the supply reaches the output with slight gain,
-       which no row covers. ``signoff sim`` of the psrr bench on the
-       extracted core gave -1.52 dB at 22.4 MHz (tt) and -1.35 dB at
-       20.0 MHz (ss_hot).
-     - Not a fault of the design. The psrr bench prints the worst rejection
-       (``worst_db``) and its frequency (``worst_mhz``), and the datasheet
-       shows the whole curve with its worst point marked.
-     - the psrr bench's figures; ``doc/psrr.png`` in the datasheet
+       down to about -1.5 dB near 20 MHz, and no row covers that band.
+     - None, as it is not a fault of the design. The psrr testbench prints
+       the worst rejection (``worst_db``) and its frequency
+       (``worst_mhz``), and the datasheet shows the whole curve with its
+       worst point marked.
+     - Reading only. No row judges ``worst_db``. The datasheet's PSRR curve
+       marks the worst point of its own run.

@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """Generates the datasheet's curves in doc/ (psrr.png, noise.png, loop.png, loadstep.png and
-startup.png) from the benches' wrdata files, one signoff sim run at a time."""
+startup.png) from the benches' wrdata files. The loop, load-step and start-up curves are drawn at
+tt and at the corner where their rows come nearest the limit in the same run."""
 import argparse
+import csv
+import dataclasses
 import math
 import os
 import re
 import subprocess
 import sys
+import textwrap
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,12 +24,14 @@ CORE_GDS = ROOT / "build" / "layout" / "qr_core.gds"
 
 SIZE = (6.4, 4.0)
 DPI = 100
-COLOURS = {"tt": "black", "ss_hot": "tab:blue", "ff_hot": "tab:orange"}
+COLOURS = {"tt": "black", "ss_cold": "tab:green", "ss_hot": "tab:blue", "ff_cold": "tab:purple", "ff_hot": "tab:orange"}
 LIMIT_COLOUR = "tab:red"
 
-# specification bars drawn on the psrr plot
-PSRR_DC_MIN = 50.0
-PSRR_100K_MIN = 20.0
+# measurement windows of benches/loadstep.sp
+LIGHT = (15e-6, 20e-6)
+STEP = (20e-6, 60e-6)
+HEAVY = (55e-6, 60e-6)
+RELEASE = (60e-6, 100e-6)
 
 # spans that each bench's curve must cover
 SPANS = {
@@ -200,19 +207,106 @@ def provenance():
     if dirty.returncode != 0:
         raise PlotError(f"git status failed: {dirty.stderr.strip()}")
     commit = head.stdout.strip() + ("+dirty" if dirty.stdout.strip() else "")
-    return f"{simulator()}, commit {commit}"
+    return f"make plots at commit {commit}, {simulator()}"
+
+
+def load_config(path=None):
+    """Corner names, typical first, and the [[spec]] rows of the configuration and its includes."""
+    path = Path(path) if path else ROOT / CONFIG
+    if not path.is_file():
+        raise PlotError(f"no configuration {path}")
+    source = tomllib.loads(path.read_text())
+    names = source.get("include", [])
+    parts = []
+    for name in [names] if isinstance(names, str) else names:
+        included = ROOT / name
+        if not included.is_file():
+            raise PlotError(f"{path.name} includes {name}, which does not exist")
+        parts.append(tomllib.loads(included.read_text()))
+    parts.append(source)
+    corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
+    rows = {row["name"]: row for part in parts for row in part.get("spec", [])}
+    if "tt" not in corners:
+        raise PlotError(f"{path.name} has no corner tt")
+    return ["tt"] + [name for name in corners if name != "tt"], rows
+
+
+def bar(rows, name, side):
+    """A row's min or max, which must be there."""
+    if name not in rows or side not in rows[name]:
+        raise PlotError(f"the row {name} has no {side}")
+    return float(rows[name][side])
+
+
+def check_extracted(out, cell="qr_core"):
+    """The run's own netlists must hold the cell as extracted from its layout."""
+    folder = Path(out) / "netlists"
+    if (folder / f"{cell}.schematic.spice").is_file():
+        raise PlotError(f"{out} ran {cell} from its schematic, not its layout")
+    if not (folder / f"{cell}.spice").is_file():
+        raise PlotError(f"{out} holds no extracted netlist of {cell}")
+
+
+def read_values(path):
+    """The (row, where, value) triples of a run's spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"no {path}")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
+        raise PlotError(f"{path}: the header is not row,where,value")
+    values = []
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) < 3 or not line[0] or not line[1]:
+            raise PlotError(f"{path}:{number}: not a row, a place and a value: {line}")
+        try:
+            value = float(line[2])
+        except ValueError:
+            raise PlotError(f"{path}:{number}: {line[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise PlotError(f"{path}:{number}: a value that is not finite")
+        values.append((line[0], line[1], value))
+    return values
+
+
+def worst_point(values, row, low=None, high=None):
+    """Where the row's value lies nearest its bar, or furthest past it: (where, value)."""
+    if low is None and high is None:
+        raise PlotError(f"the row {row} has no bar")
+    found = [(where, value) for name, where, value in values if name == row]
+    if not found:
+        raise PlotError(f"the run holds no value of the row {row}")
+
+    def margin(value):
+        bars = []
+        if low is not None:
+            bars.append(value - low)
+        if high is not None:
+            bars.append(high - value)
+        return min(bars)
+
+    return min(found, key=lambda pair: margin(pair[1]))
+
+
+def split_where(where):
+    """'ff_hot iload=0' into the corner and the point's settings."""
+    corner, *settings = where.split()
+    point = {}
+    for setting in settings:
+        name, equals, value = setting.partition("=")
+        if not equals or not name or not value:
+            raise PlotError(f"{where!r} is not a corner and name=value settings")
+        point[name] = value
+    return corner, point
 
 
 class Run:
-    def __init__(self, bench, corner, folder, stdout):
-        self.bench, self.corner, self.folder = bench, corner, folder
-        self.log = folder / "run.log"
+    def __init__(self, bench, where, folder):
+        self.bench, self.where, self.folder = bench, where, Path(folder)
+        self.corner, self.point = split_where(where)
+        self.log = self.folder / "run.log"
         self.figures = read_figures(self.log)
-        source = re.search(r"^Not a sign-off\. Schematic of ([^;]*);", stdout, re.MULTILINE)
-        if not source:
-            raise PlotError(f"signoff sim {bench} did not say which cells ran from their schematics")
-        if "qr_core" in re.split(r"[,\s]+", source.group(1)):
-            raise PlotError(f"signoff sim {bench} ran qr_core from its schematic, not its layout")
 
     def curve(self, names):
         path = self.folder / f"{self.bench}.dat"
@@ -227,23 +321,53 @@ class Run:
         return path.read_text()
 
 
-def simulate(bench, corner, at=None):
-    tag = f"{bench}_{corner}" + (f"_{at.replace('=', '')}" if at else "")
-    out = RUNS / tag
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out.relative_to(ROOT))]
+class Sweep:
+    """One signoff sim of a bench over several corners, with the run folder of each point."""
+
+    def __init__(self, bench, out):
+        self.bench, self.out = bench, Path(out)
+        check_extracted(self.out)
+        self.values = read_values(self.out / "spec" / "values.csv")
+
+    def run(self, where):
+        folder = self.out / "spec" / self.bench / re.sub(r"[ =]", "_", where)
+        if not folder.is_dir():
+            raise PlotError(f"no run folder {folder} for {where}")
+        return Run(self.bench, where, folder)
+
+    def worst(self, row, low=None, high=None):
+        return worst_point(self.values, row, low, high)
+
+
+def signoff_sim(context, bench, corners, tag, at=None):
+    out = context.out / tag
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(context.jobs),
+               "--out", str(out.relative_to(ROOT) if out.is_relative_to(ROOT) else out)]
     if at:
         command += ["--at", at]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-10:])
-        raise PlotError(f"signoff sim {bench} --corner {corner} failed (exit {done.returncode}):\n{tail}")
+        raise PlotError(f"signoff sim {bench} --corner {','.join(corners)} failed (exit {done.returncode}):\n{tail}")
+    return out
+
+
+def simulate(context, bench, corner, at=None):
+    tag = f"{bench}_{corner}" + (f"_{at.replace('=', '')}" if at else "")
+    out = signoff_sim(context, bench, [corner], tag, at)
+    check_extracted(out)
     folders = sorted(path.parent for path in (out / "spec" / bench).glob(f"*/{bench}.dat"))
     if len(folders) != 1:
         runs = len(list((out / "spec" / bench).glob("*/run.log")))
         raise PlotError(f"signoff sim {bench} --corner {corner} left {len(folders)} {bench}.dat files "
                         f"in {runs} runs under {out / 'spec' / bench}, expected one")
-    return Run(bench, corner, folders[0], done.stdout)
+    return Run(bench, corner + (f" {at}" if at else ""), folders[0])
+
+
+def sweep(context, bench):
+    """The bench at every corner of the configuration, judged as signoff judges it."""
+    return Sweep(bench, signoff_sim(context, bench, context.corners, f"{bench}_corners"))
 
 
 def footnote(runs, origin, extra=""):
@@ -262,20 +386,21 @@ def pyplot():
     return plt
 
 
-def finish(plt, figure, target, note):
-    figure.text(0.01, 0.01, note, fontsize=6.5, color="0.4", ha="left", va="bottom")
-    figure.tight_layout(rect=(0, 0.035, 1, 1))
+def finish(plt, figure, target, note, width=125):
+    lines = textwrap.wrap(note, width)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.4", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.035 * len(lines), 1, 1))
     partial = target.with_name(target.stem + ".partial.png")
-    figure.savefig(partial, dpi=DPI)
+    figure.savefig(partial, dpi=DPI, pil_kwargs={"optimize": True})
     plt.close(figure)
     os.replace(partial, target)
     print(f"wrote {target.relative_to(ROOT)}, {target.stat().st_size / 1024:.0f} kB", flush=True)
 
 
-def plot_psrr(origin):
+def plot_psrr(context):
     runs, curves = [], []
     for corner in ("tt", "ss_hot", "ff_hot"):
-        run = simulate("psrr", corner)
+        run = simulate(context, "psrr", corner)
         curve = run.curve(["rej"])
         where = f"psrr at {corner}"
         dc, at100k, worst, worst_mhz = need(run.figures, ["dc_db", "f100k_db", "worst_db", "worst_mhz"], where)
@@ -287,7 +412,8 @@ def plot_psrr(origin):
         runs.append(run)
         curves.append(curve)
 
-    model = model_psrr("tt")
+    model = model_psrr(context, "tt")
+    dc_min, at100k_min = bar(context.rows, "psrr_dc", "min"), bar(context.rows, "psrr_100k", "min")
 
     plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
@@ -298,11 +424,11 @@ def plot_psrr(origin):
     axes.axhline(0, color="0.5", linewidth=0.7)
 
     # bars at the frequencies where the specification reads them
-    axes.plot([10, 100], [PSRR_DC_MIN] * 2, color=LIMIT_COLOUR, linewidth=2.5, solid_capstyle="butt")
-    axes.annotate(f"spec >= {PSRR_DC_MIN:g} dB at DC", (100, PSRR_DC_MIN), xytext=(4, -3),
+    axes.plot([10, 100], [dc_min] * 2, color=LIMIT_COLOUR, linewidth=2.5, solid_capstyle="butt")
+    axes.annotate(f"spec >= {dc_min:g} dB at DC", (100, dc_min), xytext=(4, -3),
                   textcoords="offset points", color=LIMIT_COLOUR, va="top")
-    axes.plot([50e3, 200e3], [PSRR_100K_MIN] * 2, color=LIMIT_COLOUR, linewidth=2.5, solid_capstyle="butt")
-    axes.annotate(f"spec >= {PSRR_100K_MIN:g} dB\nat 100 kHz", (50e3, PSRR_100K_MIN), xytext=(-4, -3),
+    axes.plot([50e3, 200e3], [at100k_min] * 2, color=LIMIT_COLOUR, linewidth=2.5, solid_capstyle="butt")
+    axes.annotate(f"spec >= {at100k_min:g} dB\nat 100 kHz", (50e3, at100k_min), xytext=(-4, -3),
                   textcoords="offset points", color=LIMIT_COLOUR, ha="right", va="top")
 
     worst_run, worst_curve = min(zip(runs, curves), key=lambda pair: pair[1]["rej"].min())
@@ -319,18 +445,13 @@ def plot_psrr(origin):
     axes.set_ylabel("PSRR (dB)")
     axes.set_title("Supply rejection, 3 mA load")
     axes.legend(loc="upper right")
-    finish(plt, figure, DOC / "psrr.png", footnote(runs, origin, ", 3 mA, dashed: model at tt"))
+    finish(plt, figure, DOC / "psrr.png", footnote(runs, context.origin, ", 3 mA, dashed: model at tt"))
 
 
-def model_psrr(corner):
+def model_psrr(context, corner):
     """The model testbench's own psrr sweep, from the card that it extracts at the corner."""
-    out = RUNS / f"model_{corner}"
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out.relative_to(ROOT))]
-    print(" ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-10:])
-        raise PlotError(f"signoff sim model --corner {corner} failed (exit {done.returncode}):\n{tail}")
+    out = signoff_sim(context, "model", [corner], f"model_{corner}")
+    check_extracted(out)
     paths = sorted((out / "spec" / "model").glob("*/model_psrr.dat"))
     if len(paths) != 1:
         raise PlotError(f"signoff sim model --corner {corner} left {len(paths)} model_psrr.dat files, expected one")
@@ -339,10 +460,10 @@ def model_psrr(corner):
     return curve
 
 
-def plot_noise(origin):
+def plot_noise(context):
     runs, curves = [], []
     for corner in ("tt", "ss_hot", "ff_hot"):
-        run = simulate("noise", corner)
+        run = simulate(context, "noise", corner)
         curve = run.curve(["onoise_spectrum"])
         where = f"noise at {corner}"
         total, at100k = need(run.figures, ["vn_uvrms", "vn100k_nv"], where)
@@ -368,129 +489,263 @@ def plot_noise(origin):
     axes.set_ylabel("output noise density (nV/rtHz)")
     axes.set_title("Output noise, 3 mA load, 10 kHz to 10 MHz")
     axes.legend(loc="upper right")
-    finish(plt, figure, DOC / "noise.png", footnote(runs, origin, ", 3 mA"))
+    finish(plt, figure, DOC / "noise.png", footnote(runs, context.origin, ", 3 mA"))
 
 
-def plot_loop(origin):
+def crossover(curve):
+    """Where the loop gain falls through 0 dB, and the phase there, both interpolated in log frequency."""
+    frequency, index = falling_crossing(curve["scale"], curve["tdb"])
+    phase = float(np.interp(math.log10(frequency), np.log10(curve["scale"][index - 1:index + 1]),
+                            curve["tph"][index - 1:index + 1]))
+    return frequency, phase
+
+
+def load_text(value):
+    """A load setting as the datasheet writes it: 0 is no load, 50u is 50 uA."""
+    amperes = spice_number(value, {})
+    if amperes == 0:
+        return "no load"
+    if amperes < 0:
+        raise PlotError(f"a negative load {value}")
+    return f"{amperes * 1e6:g} uA" if amperes < 1e-3 else f"{amperes * 1e3:g} mA"
+
+
+def loads_text(row):
+    """The loads at which a row holds, from its at = {iload = [...]}: no load, or 50 uA to 3 mA."""
+    loads = sorted(row.get("at", {}).get("iload", []), key=lambda value: spice_number(value, {}))
+    if not loads:
+        raise PlotError(f"the row {row.get('name', '?')} names no load")
+    texts = [load_text(value) for value in loads]
+    return texts[0] if len(texts) == 1 else f"{texts[0]} to {texts[-1]}"
+
+
+def plot_loop(context):
+    runs = sweep(context, "loop")
+    limits, points, worst = [], [], []
+    for row in ("phase_margin_noload", "phase_margin"):
+        minimum = bar(context.rows, row, "min")
+        where, _ = runs.worst(row, low=minimum)
+        corner, point = split_where(where)
+        if "iload" not in point:
+            raise PlotError(f"the worst point of {row}, {where}, names no load")
+        limits.append((minimum, loads_text(context.rows[row])))
+        points += [f"tt iload={point['iload']}", where]
+        worst.append(f"{corner} at {load_text(point['iload'])}")
+
     cases = []
-    for load, label, colour in (("0", "no load", "tab:blue"), ("3m", "3 mA", "black")):
-        run = simulate("loop", "tt", at=f"iload={load}")
+    for where in dict.fromkeys(points):
+        run = runs.run(where)
         curve = run.curve(["tdb", "tph"])
-        where = f"loop at iload={load}"
-        margin, crossover_mhz = need(run.figures, ["pm_deg", "ugf_mhz"], where)
-        crossover, index = falling_crossing(curve["scale"], curve["tdb"])
-        phase = float(np.interp(math.log10(crossover), np.log10(curve["scale"][index - 1:index + 1]),
-                                curve["tph"][index - 1:index + 1]))
-        agree("ugf_mhz", crossover / 1e6, crossover_mhz, 5e-3 * crossover_mhz, where)
-        agree("pm_deg", 180 + phase, margin, 0.5, where)
-        cases.append((run, curve, label, colour, crossover, phase, margin))
+        margin, crossover_mhz = need(run.figures, ["pm_deg", "ugf_mhz"], f"loop at {where}")
+        frequency, phase = crossover(curve)
+        agree("ugf_mhz", frequency / 1e6, crossover_mhz, 5e-3 * crossover_mhz, f"loop at {where}")
+        agree("pm_deg", 180 + phase, margin, 0.5, f"loop at {where}")
+        cases.append((run, curve, frequency, phase, margin))
 
     plt = pyplot()
-    figure, (gain, phases) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for run, curve, label, colour, crossover, phase, margin in cases:
-        gain.semilogx(curve["scale"], curve["tdb"], color=colour, label=label)
-        phases.semilogx(curve["scale"], curve["tph"], color=colour, label=label)
-        gain.plot(crossover, 0, "o", color=colour, markersize=3.5)
-        phases.annotate("", (crossover, phase), xytext=(crossover, -180),
-                        arrowprops={"arrowstyle": "<->", "color": colour, "linewidth": 0.9,
-                                    "shrinkA": 0, "shrinkB": 0})
-        phases.plot(crossover, phase, "o", color=colour, markersize=3.5)
-        side = -1 if label == "no load" else 1
-        phases.annotate(f"{label}: PM {margin:.1f} deg\nat {crossover / 1e6:.2f} MHz", (crossover, (phase - 180) / 2),
-                        xytext=(side * 6, 0), textcoords="offset points", va="center",
-                        ha="right" if side < 0 else "left", color=colour)
+    figure, (gain, phases) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    styles = {}
+    for run, curve, frequency, phase, margin in cases:
+        load = load_text(run.point["iload"])
+        style = styles.setdefault(load, ("-", "--", ":")[len(styles) % 3])
+        colour = COLOURS.get(run.corner, "0.3")
+        label = f"{run.corner}, {load}: PM {margin:.1f} deg at {frequency / 1e6:.2f} MHz"
+        gain.semilogx(curve["scale"], curve["tdb"], color=colour, linestyle=style, label=label)
+        phases.semilogx(curve["scale"], curve["tph"], color=colour, linestyle=style)
+        gain.plot(frequency, 0, "o", color=colour, markersize=3)
+        phases.plot(frequency, phase, "o", color=colour, markersize=3)
+
+    # the phase at crossover must stay above -180 deg plus the row's margin
+    for (minimum, loads), offset in zip(limits, (-3, 3)):
+        phases.axhline(minimum - 180, color=LIMIT_COLOUR, linewidth=0.9, linestyle="--" if offset > 0 else ":")
+        phases.annotate(f"spec: PM >= {minimum:g} deg, {loads}", (150, minimum - 180), xytext=(0, offset),
+                        textcoords="offset points", color=LIMIT_COLOUR, va="bottom" if offset > 0 else "top")
     gain.axhline(0, color="0.5", linewidth=0.7)
     phases.axhline(-180, color="0.5", linewidth=0.7)
     gain.set_ylabel("loop gain (dB)")
     gain.set_ylim(-60, 100)
-    gain.set_title("Loop gain at tt, probe between FBO and FBI")
+    gain.set_title("Loop gain, probe between FBO and FBI, at tt and the worst corners")
     gain.legend(loc="upper right")
     phases.set_ylabel("phase (deg)")
-    phases.set_ylim(-270, 0)
-    phases.set_yticks([-270, -180, -90, 0])
+    phases.set_ylim(-200, -20)
+    phases.set_yticks([-180, -150, -120, -90, -60, -30])
     phases.set_xlabel("frequency (Hz)")
     phases.set_xlim(100, 1e9)
-    finish(plt, figure, DOC / "loop.png", footnote([case[0] for case in cases], origin, ", no load and 3 mA"))
+    finish(plt, figure, DOC / "loop.png",
+           footnote([case[0] for case in cases], context.origin,
+                    f"; worst of {len(context.corners)} corners: {' and '.join(dict.fromkeys(worst))}"))
 
 
 def average(times, values, start, stop):
     inside = (times >= start) & (times <= stop)
+    if inside.sum() < 2:
+        raise PlotError(f"fewer than two points from {start:g} to {stop:g} s")
     return float(np.trapezoid(values[inside], times[inside]) / (times[inside][-1] - times[inside][0]))
 
 
-def plot_loadstep(origin):
-    run = simulate("loadstep", "tt")
-    curve = run.curve(["out"])
-    times, vout = curve["scale"], curve["out"]
-    load = pwl_at(read_pwl(run.deck(), "vload"), times)
-    undershoot, overshoot = need(run.figures, ["undershoot_mv", "overshoot_mv"], "loadstep at tt")
-    dip = (average(times, vout, 15e-6, 20e-6) - vout[(times >= 20e-6) & (times <= 60e-6)].min()) * 1e3
-    peak = (vout[(times >= 60e-6) & (times <= 100e-6)].max() - average(times, vout, 55e-6, 60e-6)) * 1e3
-    agree("undershoot_mv", dip, undershoot, 0.1, "loadstep at tt")
-    agree("overshoot_mv", peak, overshoot, 0.1, "loadstep at tt")
+def step_response(times, vout):
+    """The settled 0.3 mA output, and the undershoot and overshoot in mV, as benches/loadstep.sp measures them."""
+    light = average(times, vout, *LIGHT)
+    heavy = average(times, vout, *HEAVY)
+    step = (times >= STEP[0]) & (times <= STEP[1])
+    release = (times >= RELEASE[0]) & (times <= RELEASE[1])
+    if not step.any() or not release.any():
+        raise PlotError("the curve does not cover the step and its release")
+    return light, (light - vout[step].min()) * 1e3, (vout[release].max() - heavy) * 1e3
 
+
+def plot_loadstep(context, span=10e-6):
+    runs = sweep(context, "loadstep")
+    maximum = bar(context.rows, "undershoot", "max")
+    worst, _ = runs.worst("undershoot", high=maximum)
+
+    cases = []
+    for where in dict.fromkeys(["tt", worst]):
+        run = runs.run(where)
+        curve = run.curve(["out"])
+        times, vout = curve["scale"], curve["out"]
+        undershoot, overshoot = need(run.figures, ["undershoot_mv", "overshoot_mv"], f"loadstep at {where}")
+        light, dip, peak = step_response(times, vout)
+        agree("undershoot_mv", dip, undershoot, 0.1, f"loadstep at {where}")
+        agree("overshoot_mv", peak, overshoot, 0.1, f"loadstep at {where}")
+        load = pwl_at(read_pwl(run.deck(), "vload"), times)
+        cases.append((run, times, (vout - light) * 1e3, load, light, undershoot, overshoot))
+
+    # each edge at a scale where its microsecond transient can be seen
     plt = pyplot()
-    figure, (output, current) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=(2.2, 1))
-    output.plot(times * 1e6, vout, color="black")
-    output.set_ylabel("output (V)")
-    output.set_title("Load step 0.3 to 3 mA, 1 us edges, tt")
-    output.text(0.99, 0.05, f"undershoot {undershoot:.1f} mV, overshoot {overshoot:.1f} mV",
-                transform=output.transAxes, ha="right", va="bottom")
-    current.plot(times * 1e6, load * 1e3, color="tab:blue")
+    figure = plt.figure(figsize=SIZE)
+    grid = figure.add_gridspec(2, 2, height_ratios=(2.2, 1))
+    step = figure.add_subplot(grid[0, 0])
+    release = figure.add_subplot(grid[0, 1], sharey=step)
+    current = figure.add_subplot(grid[1, :])
+    for axes, start, title in ((step, STEP[0], "0.3 to 3 mA"), (release, RELEASE[0], "3 to 0.3 mA")):
+        for run, times, change, load, light, undershoot, overshoot in cases:
+            shown = (times >= start - 0.2 * span) & (times <= start + 0.8 * span)
+            axes.plot(times[shown] * 1e6, change[shown], color=COLOURS.get(run.corner, "0.3"),
+                      label=f"{run.corner}: OUT {light:.4f} V at 0.3 mA,\nundershoot {undershoot:.1f} mV, "
+                            f"overshoot {overshoot:.1f} mV")
+        axes.set_xlim((start - 0.2 * span) * 1e6, (start + 0.8 * span) * 1e6)
+        axes.set_title(f"Step {title} at {start * 1e6:g} us")
+        axes.set_xlabel("time (us)")
+    step.plot([STEP[0] * 1e6, (STEP[0] + 0.8 * span) * 1e6], [-maximum] * 2, color=LIMIT_COLOUR, linewidth=2)
+    step.annotate(f"spec: undershoot <= {maximum:g} mV\n({STEP[0] * 1e6:g} to {STEP[1] * 1e6:g} us)",
+                  ((STEP[0] + 0.75 * span) * 1e6, -maximum), xytext=(0, 4), textcoords="offset points",
+                  color=LIMIT_COLOUR, ha="right", va="bottom")
+    step.set_ylabel("OUT change from 0.3 mA (mV)")
+    step.set_ylim(-1.15 * maximum, max(case[6] for case in cases) + 0.6 * maximum)
+    release.tick_params(labelleft=False)
+    release.legend(loc="lower right", fontsize=6.5)
+    for run, times, change, load, *_ in cases:
+        current.plot(times * 1e6, load * 1e3, color=COLOURS.get(run.corner, "0.3"), linewidth=0.9)
     current.set_ylabel("load (mA)")
     current.set_ylim(0, 3.5)
     current.set_xlabel("time (us)")
     current.set_xlim(0, 100)
-    finish(plt, figure, DOC / "loadstep.png", footnote([run], origin, ", load from the bench's pwl"))
+    figure.suptitle("Load step with 1 us edges, at tt and the worst corner", fontsize=9)
+    finish(plt, figure, DOC / "loadstep.png",
+           footnote([case[0] for case in cases], context.origin, f"; worst of {len(context.corners)} corners: {worst}"))
 
 
-def plot_startup(origin, window=200e-6):
-    run = simulate("startup", "tt")
-    curve = run.curve(["out", "reff"])
-    times = curve["scale"]
-    supply = pwl_at(read_pwl(run.deck(), "vdd"), times)
-    settled, tau = need(run.figures, ["vout_v", "filter_tau_us"], "startup at tt")
-    agree("vout_v", curve["out"][-1], settled, 1e-4, "startup at tt")
+def filter_limit(times, reference, tau):
+    """REFF of an ideal RC filter with the time constant tau, driven by the reference's pwl ramp."""
+    ramp_times, levels = reference
+    final = levels[-1]
+    if final <= 0 or np.any(np.diff(levels) < 0):
+        raise PlotError("the reference's pwl is not a rising ramp")
+    start = float(np.interp(final / 2, levels, ramp_times))
+    return np.where(times > start, final * (1 - np.exp(-(times - start) / tau)), 0.0)
 
-    # the first 200 us at a readable scale, then the whole run in microseconds too
+
+def plot_startup(context, window=200e-6):
+    runs = sweep(context, "startup")
+    tau_max = bar(context.rows, "filter_tau", "max")
+    low, high = bar(context.rows, "startup", "min"), bar(context.rows, "startup", "max")
+    worst, _ = runs.worst("filter_tau", high=tau_max)
+
+    cases = []
+    for where in dict.fromkeys(["tt", worst]):
+        run = runs.run(where)
+        curve = run.curve(["out", "reff"])
+        settled, tau = need(run.figures, ["vout_v", "filter_tau_us"], f"startup at {where}")
+        agree("vout_v", curve["out"][-1], settled, 1e-4, f"startup at {where}")
+        deck = run.deck()
+        supply = pwl_at(read_pwl(deck, "vdd"), curve["scale"])
+        limit = filter_limit(curve["scale"], read_pwl(deck, "vref"), tau_max * 1e-6)
+        cases.append((run, curve, supply, limit, settled, tau))
+    end = min(case[1]["scale"][-1] for case in cases)
+
     plt = pyplot()
-    figure, (early, whole) = plt.subplots(1, 2, figsize=SIZE, sharey=True, width_ratios=(3, 2))
-    for axes, stop in ((early, window), (whole, times[-1])):
-        shown = times <= stop
-        axes.plot(times[shown] * 1e6, supply[shown], color="0.55", linestyle="--", label="VDD")
-        axes.plot(times[shown] * 1e6, curve["out"][shown], color="black", label="OUT")
-        axes.plot(times[shown] * 1e6, curve["reff"][shown], color="tab:blue", label="REFF")
-        axes.set_xlim(0, stop * 1e6)
+    figure, (early, whole, late) = plt.subplots(1, 3, figsize=(7.2, 4.0), width_ratios=(3, 2.2, 1.5))
+    for axes, start, stop in ((early, 0, window), (whole, 0, end), (late, end - window, end)):
+        for run, curve, supply, limit, settled, tau in cases:
+            times = curve["scale"]
+            shown = (times >= start) & (times <= stop)
+            colour = COLOURS.get(run.corner, "0.3")
+            axes.plot(times[shown] * 1e6, supply[shown], color=colour, linestyle="--", linewidth=0.8)
+            axes.plot(times[shown] * 1e6, curve["out"][shown], color=colour,
+                      label=f"{run.corner}: OUT, {settled:.4f} V at {end * 1e3:g} ms")
+            axes.plot(times[shown] * 1e6, curve["reff"][shown], color=colour, linestyle="-.", linewidth=0.9,
+                      label=f"{run.corner}: REFF, tau {tau:.1f} us")
+        times, limit = cases[0][1]["scale"], cases[0][3]
+        shown = (times >= start) & (times <= stop)
+        axes.plot(times[shown] * 1e6, limit[shown], color=LIMIT_COLOUR, linestyle=":", linewidth=1.1,
+                  label=f"REFF with the {tau_max:g} us limit")
+        axes.set_xlim(start * 1e6, stop * 1e6)
         axes.set_xlabel("time (us)")
     early.set_ylim(0, 2.0)
+    whole.set_ylim(0, 2.0)
+    whole.tick_params(labelleft=False)
     early.set_ylabel("voltage (V)")
     early.set_title(f"First {window * 1e6:.0f} us")
-    whole.set_title(f"Whole run, {times[-1] * 1e3:g} ms")
-    whole.legend(loc="upper right", bbox_to_anchor=(0.97, 0.45))
-    whole.text(0.97, 0.05, f"OUT at 1 ms: {settled:.4f} V\nREFF time constant {tau:.0f} us",
-               transform=whole.transAxes, ha="right", va="bottom")
-    figure.suptitle("Start-up from a 10 us supply ramp, no load, tt", fontsize=9)
-    finish(plt, figure, DOC / "startup.png", footnote([run], origin, ", no load"))
+    whole.set_title(f"Whole run, {end * 1e3:g} ms")
+    early.legend(loc="upper left", fontsize=6.5)
+
+    # the window at the end of the run, on an axis close around it
+    late.plot([end * 1e6] * 2, [low, high], color=LIMIT_COLOUR, linewidth=4, solid_capstyle="butt")
+    late.annotate(f"spec: {low:g} to\n{high:g} V\nat {end * 1e3:g} ms", (end * 1e6, high), xytext=(-6, -2),
+                  textcoords="offset points", color=LIMIT_COLOUR, ha="right", va="top")
+    late.set_ylim(low - 0.15 * (high - low), high + 0.15 * (high - low))
+    late.set_title(f"OUT near {end * 1e3:g} ms")
+    late.yaxis.tick_right()
+    figure.suptitle("Start-up from a 10 us supply ramp, no load, at tt and the worst corner (supply dashed)",
+                    fontsize=9)
+    finish(plt, figure, DOC / "startup.png",
+           footnote([case[0] for case in cases], context.origin,
+                    f"; largest filter tau of {len(context.corners)} corners: {worst}"))
 
 
 FIGURES = {"psrr": plot_psrr, "noise": plot_noise, "loop": plot_loop, "loadstep": plot_loadstep,
            "startup": plot_startup}
 
 
+@dataclasses.dataclass
+class Context:
+    origin: str
+    out: Path
+    jobs: int
+    corners: list
+    rows: dict
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("figures", nargs="*", metavar="FIGURE", help=f"some of {', '.join(FIGURES)}; all by default")
-    names = parser.parse_args(argv).figures or list(FIGURES)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes of each signoff sim")
+    parser.add_argument("--out", type=Path, default=RUNS, help="folder for the signoff sim runs")
+    args = parser.parse_args(argv)
+    names = args.figures or list(FIGURES)
     unknown = [name for name in names if name not in FIGURES]
     if unknown:
         parser.error(f"no figure {', '.join(unknown)}; the figures are {', '.join(FIGURES)}")
     try:
         if not CORE_GDS.is_file():
             raise PlotError(f"no {CORE_GDS.relative_to(ROOT)}: run make layout first")
-        origin = provenance()
+        corners, rows = load_config()
+        out = args.out if args.out.is_absolute() else ROOT / args.out
+        context = Context(provenance(), out, args.jobs, corners, rows)
         for name in names:
-            FIGURES[name](origin)
-    except (PlotError, OSError, subprocess.SubprocessError) as error:
+            FIGURES[name](context)
+    except (PlotError, OSError, subprocess.SubprocessError, tomllib.TOMLDecodeError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -85,9 +85,37 @@ The budget rows are ratios of simulated terms to the equations of
 `design/budget.py`, described in `doc/budget.rst`. The drawn core has zero DRC
 errors and matches its schematic in LVS. `layout/rules.py` measures the core's
 worst distance from N+ to a substrate tie as 16.99 um (LU.b allows 20 um) and
-finds no wide-metal spacing violation. The corner crossings (`make crossings`,
-outside CI) missed no row, and their record is `doc/crossings.rst`.
-`signoff/pending` is empty: no row is open.
+finds no wide-metal spacing violation.
+
+### Not run or not met
+
+These checks are not run, or these targets are missed:
+
+- Antenna and density rules are not run on the drawn core. signoff's DRC
+  check runs the kit's KLayout deck with the antenna rules aside, and
+  density is met by the chip's fill, not by a block.
+- The corestart testbench judges the core alone and loads GATE with a kit
+  PMOS of the pass device's size (2000/0.45 um in 100 fingers, its drain
+  driven to 1.2 V). That device is in no layout, because qr_pass is not
+  drawn.
+- Only qr_core is drawn. qr_rcf, qr_pass, qr_miller and qr_fb run from their
+  schematics with estimated wire loads, and the core is extracted with
+  capacitance only.
+- The plan aimed for a 2.2 MHz crossover at the slowest corner to give the
+  26 dB PSRR stretch row some margin. The crossover reaches 2.14 MHz at
+  ss_hot, where the stretch row still reads 26.2 dB.
+- Mismatch (30 fixed seeds) runs on the accuracy rows and the core's
+  start-up at every corner, and on the budget's offset and divider shares at
+  tt alone. Every other row runs without mismatch.
+- The corner crossings (`make crossings`, outside CI) run eight testbenches
+  at six crossings. In the run of 2026-12-25 recorded in
+  `doc/crossings.rst` no row was missed, and PSRR at 100 kHz was 26.5 dB at
+  its worst crossing (ff_hot_wcs). Skewed MOS corners (sf, fs), the other
+  supply end, split passives, the model and budget testbenches and the
+  accuracy rows are left out there, each for the reason given in the record.
+- The locked limits now also hold the rows of the receiver supply (qr_rx),
+  which came after the CI run above. Its parts are not built yet, so those
+  rows stand in `signoff/pending`.
 
 ![qr_core layout](doc/qr_core_layout.png)
 
