@@ -216,3 +216,63 @@ from its layout. A row covered by reading alone says so.
        worst point marked.
      - Reading only. No row judges ``worst_db``. The datasheet's PSRR curve
        marks the worst point of its own run.
+   * - R19
+     - high
+     - The measurement code behind locked rows had no test: the model's
+       PSRR error and its worst-difference pick, the signed peak and rms of
+       the load record, the worst, corner and range cells of the results
+       table, the crossings script, and the extremum loops inside the dc and
+       psrr testbenches. A swapped sign or a factor of 2 in any of them
+       would pass CI.
+     - Each has pytest tests on a known answer, with the worst value placed
+       first and last, unequal grids, and missing and garbled inputs. The
+       loops of ``benches/dc.sp`` and ``benches/psrr.sp`` are read from the
+       decks and run on stand-ins with a known minimum, maximum and notch.
+       The trim search of ``design/trim.py`` is tested the same way.
+     - ``tests/test_psrr_errors.py``, ``test_records.py``,
+       ``test_results.py``, ``test_crossings.py``, ``test_deck_loops.py``
+       and ``test_trim.py``, and the planted fault ``psrr_worst_swapped``,
+       CI run at FINAL.
+   * - R20
+     - medium
+     - This table told of reviewers and of a plan that the repository does
+       not hold, and some rows were untrue of the built design.
+     - The table lists hazards alone, each with the row, test or run that
+       covers it and the commit of that run.
+     - Reading only, against the CI run at FINAL.
+   * - R21
+     - medium
+     - ``doc/results.py`` wrote "extracted" into the Source column by hand,
+       so a run with the core on its schematic would be published as
+       extracted.
+     - The label is read from each run's own netlist, and the script stops
+       where the runs of one row disagree.
+     - ``tests/test_results.py`` with netlists of a schematic run and of an
+       extracted run, CI run at FINAL.
+   * - R22
+     - medium
+     - The loop, load-step and start-up curves were drawn at tt alone, while
+       the worst cases lie at ff_hot, ss_hot and ss_cold, and no limit was
+       drawn.
+     - Each curve is drawn at the corner nearest its limit in its own run,
+       beside tt, with the limit.
+     - The datasheet's curves (``make plots``), ``tests/test_plots.py``.
+   * - R23
+     - medium
+     - Skipped or unmet items were not written down (antenna and density
+       rules, the kit PMOS of the corestart testbench, the 2.2 MHz aim
+       missed at ss_hot), and the crossings left out the psrr, noise and
+       load-step testbenches.
+     - Each item is listed with its reason under Not run or not met. The
+       crossings run those testbenches and list what they leave out.
+     - ``doc/crossings.rst`` (``make crossings``), README and datasheet.
+   * - R24
+     - low
+     - A patch leftover was committed, a generated test table named no
+       generator, and figures in the design notes named no run, two of them
+       stale.
+     - The leftover is removed and ``*.orig`` and ``*.rej`` are ignored. The
+       table's generator is committed beside it and a test rebuilds it byte
+       for byte. Each figure in the design notes names its commit and
+       source.
+     - ``tests/test_gmid.py``, reading of ``doc/design_notes.rst``.

@@ -339,12 +339,14 @@ class Sweep:
         return worst_point(self.values, row, low, high)
 
 
-def signoff_sim(context, bench, corners, tag, at=None):
+def signoff_sim(context, bench, corners, tag, at=None, samples=None):
     out = context.out / tag
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", str(context.jobs),
                "--out", str(out.relative_to(ROOT) if out.is_relative_to(ROOT) else out)]
     if at:
         command += ["--at", at]
+    if samples is not None:
+        command += ["--samples", str(samples)]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
@@ -714,8 +716,56 @@ def plot_startup(context, window=200e-6):
                     f"; largest filter tau of {len(context.corners)} corners: {worst}"))
 
 
+def trim_curves(folder, where):
+    """The code sweep at 27 C and 1.8 V and the trimmed VTAP over temperature of one trim run."""
+    folder = Path(folder)
+    figures = read_figures(folder / "command.log")
+    code, vtap, tc = need(figures, ["code", "vtap_v", "vtap_tc_ppm_k"], where)
+    codes = read_curve(folder / "trim_codes.dat", ["out"])
+    temps = read_curve(folder / "trim_vtap.dat", ["vtap"])
+    if len(codes["scale"]) != 64 or not np.array_equal(codes["scale"], np.arange(64)):
+        raise PlotError(f"{where}: the code sweep does not hold the codes 0 to 63")
+    if int(code) != int(np.argmin(abs(codes["out"] - 1.2))):
+        raise PlotError(f"{where}: the run kept code {code:g}, not the nearest of its own sweep")
+    return codes, temps, int(code), tc
+
+
+def plot_trim(context):
+    out = signoff_sim(context, "trim", context.corners, "trim_corners", samples=0)
+    check_extracted(out)
+    cases = []
+    for corner in context.corners:
+        folder = out / "spec" / "trim" / corner
+        if not folder.is_dir():
+            raise PlotError(f"no run folder {folder}")
+        cases.append((corner, *trim_curves(folder, f"trim at {corner}")))
+    low, high = bar(context.rows, "ref_function", "min"), bar(context.rows, "ref_function", "max")
+
+    plt = pyplot()
+    figure, (codes_axes, temp_axes) = plt.subplots(1, 2, figsize=SIZE)
+    for corner, codes, temps, code, tc in cases:
+        colour = COLOURS.get(corner, "0.5")
+        codes_axes.plot(codes["scale"], codes["out"], color=colour, label=f"{corner}, code {code}")
+        codes_axes.plot([code], [codes["out"][code]], "o", color=colour, markersize=3)
+        temp_axes.plot(temps["scale"], temps["vtap"], color=colour, label=f"{corner}, {tc:.0f} ppm/K")
+    codes_axes.axhline(1.2, color="0.5", linestyle=":", linewidth=0.8)
+    for level in (low, high):
+        codes_axes.axhline(level, color=LIMIT_COLOUR, linestyle="--", linewidth=0.8)
+    codes_axes.set_xlabel("Trim code")
+    codes_axes.set_ylabel("OUT at 3 mA (V)")
+    codes_axes.set_title("OUT against the code, 27 C, 1.8 V")
+    codes_axes.legend(loc="upper left")
+    temp_axes.set_xlabel("Temperature (C)")
+    temp_axes.set_ylabel("VTAP (V)")
+    temp_axes.set_title("Trimmed VTAP, 1.8 V, box coefficient")
+    temp_axes.legend(loc="lower center")
+    finish(plt, figure, DOC / "trim.png",
+           f"extracted qr_core, {' / '.join(context.corners)} without mismatch, each trimmed at 27 C and 1.8 V, "
+           f"{context.origin}")
+
+
 FIGURES = {"psrr": plot_psrr, "noise": plot_noise, "loop": plot_loop, "loadstep": plot_loadstep,
-           "startup": plot_startup}
+           "startup": plot_startup, "trim": plot_trim}
 
 
 @dataclasses.dataclass

@@ -276,3 +276,46 @@ def test_filter_limit():
 def test_filter_limit_of_a_falling_reference_raises():
     with pytest.raises(plots.PlotError, match="not a rising ramp"):
         plots.filter_limit(np.array([0.0]), (np.array([0.0, 10e-6]), np.array([1.0, 0.0])), 140e-6)
+
+
+# trim run files
+
+def write_trim_run(folder, code=40, printed_code=None, codes=64, temps=30):
+    folder.mkdir(exist_ok=True)
+    outputs = 1.2 + 1.7e-3 * (np.arange(codes) - code - 0.2)
+    (folder / "trim_codes.dat").write_text("".join(f"{index} {value:.9e}\n" for index, value in enumerate(outputs)))
+    temperature = np.linspace(-40, 105, temps)
+    vtap = 1.0 + 1e-6 * (temperature - 27) ** 2
+    (folder / "trim_vtap.dat").write_text("".join(f"{t:.6e} {v:.9e}\n" for t, v in zip(temperature, vtap)))
+    shown = code if printed_code is None else printed_code
+    (folder / "command.log").write_text(f"code = {shown}\nvtap_v = 1.00608\nvtap_tc_ppm_k = 41.9\n")
+    return folder
+
+
+def test_trim_curves_known_run(tmp_path):
+    codes, temps, code, tc = plots.trim_curves(write_trim_run(tmp_path / "tt"), "trim at tt")
+    assert code == 40
+    assert tc == 41.9
+    assert codes["out"][40] == pytest.approx(1.2 - 1.7e-3 * 0.2)
+    assert temps["vtap"].max() == pytest.approx(1.0 + 1e-6 * 78 ** 2)
+
+
+def test_trim_curves_code_not_the_nearest_raises(tmp_path):
+    with pytest.raises(plots.PlotError, match="not the nearest"):
+        plots.trim_curves(write_trim_run(tmp_path / "tt", printed_code=41), "trim at tt")
+
+
+def test_trim_curves_short_sweep_raises(tmp_path):
+    with pytest.raises(plots.PlotError, match="codes 0 to 63"):
+        plots.trim_curves(write_trim_run(tmp_path / "tt", codes=63), "trim at tt")
+
+
+def test_trim_curves_missing_figure_or_file_raises(tmp_path):
+    folder = write_trim_run(tmp_path / "tt")
+    (folder / "command.log").write_text("code = 40\nvtap_v = 1.0\n")
+    with pytest.raises(plots.PlotError, match="vtap_tc_ppm_k"):
+        plots.trim_curves(folder, "trim at tt")
+    (folder / "trim_vtap.dat").unlink()
+    (folder / "command.log").write_text("code = 40\nvtap_v = 1.0\nvtap_tc_ppm_k = 4\n")
+    with pytest.raises(plots.PlotError, match="no data file"):
+        plots.trim_curves(folder, "trim at tt")

@@ -1,0 +1,55 @@
+quietrail rxpsrr: supply rejection at 3 mA on the internal reference, code 32
+.include cells/qr_rx.spice
+
+vdd vdd 0 {vdd} ac 1
+vref vr 0 1.0
+rsrc vr vref 10k
+
+* code 32, internal reference, enabled: pins tied through 1 kOhm, the high ones to the driven supply
+ren vdd en 1k
+rsel vdd refsel 1k
+rt0 t0 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+rt3 t3 0 1k
+rt4 t4 0 1k
+rt5 vdd t5 1k
+xdut vdd 0 vref en refsel t0 t1 t2 t3 t4 t5 out qr_rx
+
+* sink that cannot pull below ground, 1 V on iset is 1 A
+vload iset 0 3m
+bload out 0 i=v(iset)*tanh(v(out)/0.1)
+cl out 0 100p
+
+* junction temperature in kelvin, for v(rs) per kelvin
+bkelvin kelvin 0 v=temper+273.15
+
+* reference filter charged, output in regulation
+.nodeset v(xdut.xtia.xopen.reff)=1.0 v(out)=1.2
+
+.control
+* a failed op falls back to a transient long enough to charge the reference filter
+optran 1 1 1 1u 2m 0
+
+* operating point held, so a dead bandgap or bias cannot pass as a quiet output
+op
+let vop = v(out)
+let vtap = v(xdut.xref.vtap)
+let vrsk = v(xdut.xtia.xopen.xcore.rs)/v(kelvin)*1e6
+echo "vout_op_v = $&vop"
+echo "vtap_v = $&vtap"
+echo "vrs_uv_k = $&vrsk"
+
+ac dec 20 10 100meg
+let rej = -db(v(out))
+let tap = -db(v(xdut.xref.vtap))
+meas ac rejdc find rej at=10
+meas ac rej100k find rej at=100k
+meas ac rejmin min rej
+meas ac tapdc find tap at=10
+echo "dc_db = $&rejdc"
+echo "f100k_db = $&rej100k"
+echo "worst_db = $&rejmin"
+echo "vtap_dc_db = $&tapdc"
+.endc
+.end

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import extract  # noqa: E402
+
+BITS = 6
+MIDDLE = 1 << (BITS - 1)
+TOP = (1 << BITS) - 1
+TARGET = 1.2
+
+# conditions of the one-point trim
+TRIM_TEMP = 27
+TRIM_SUPPLY = 1.8
+LOAD = 3e-3
+
+# line and load after trim, a grid of supply by load; the output is monotonic in
+# both, so the ends and the middle suffice
+SUPPLIES = (1.7, 1.8, 1.9)
+LOADS = (50e-6, 1.525e-3, 3e-3)
+
+# box method for the reference's temperature coefficient
+TEMP_RANGE = (-40, 105)
+TEMP_STEP = 5
+
+FIGURES = ("vout_untrimmed_v", "code", "vout_trim_v", "vout_v", "vtap_v", "vout_min_v", "vout_max_v",
+           "vtap_max_v", "vtap_min_v", "vtap_mean_v")
+
+# Every separate operating point of the bandgap needs gmin stepping (about 3 s), while
+# a dc sweep continues from its last point. The code and the line and load grid are
+# therefore swept sources, and the code is the nearest of all 64 rather than a binary
+# search over separate operating points.
+DECK = """\
+* quietrail trim at {corner}
+.include "{header}"
+{netlist}.include "{cells}"
+
+* grid point k: supply {supplies} by k / {loads_count}, load {loads} by k mod {loads_count}
+vgrid grid 0 {trim_point}
+bvdd vdd 0 v={supply_low} + {supply_step}*floor((v(grid) + 0.5)/{loads_count})
+vref vr 0 1.0
+rsrc vr vref 10k
+
+* control pins at vdd levels through 1 kOhm, the code's bits decoded from vcode
+vcode code 0 {middle}
+{pins}ben ens 0 v=v(vdd)
+ren ens en 1k
+bsel sels 0 v=v(vdd)
+rsel sels refsel 1k
+
+xdut vdd 0 vref en refsel {taps} out qr_rx
+
+* sink that cannot pull below ground, 1 V on iset is 1 A
+biset iset 0 v={load_low} + {load_step}*(v(grid) - {loads_count}*floor((v(grid) + 0.5)/{loads_count}))
+bload out 0 i=v(iset)*tanh(v(out)/0.1)
+cl out 0 100p
+{nodeset}
+.control
+option temp={trim_temp}
+
+* every code at 27 C and 1.8 V, the nearest to the target kept
+dc vcode 0 {top} 1
+wrdata trim_codes.dat v(out)
+let untrimmed = v(out)[{middle}]
+echo "vout_untrimmed_v = $&untrimmed"
+let miss = abs(v(out) - {target})
+let best = 0
+let index = 1
+while index < length(miss)
+  if miss[index] < miss[best]
+    let best = index
+  end
+  let index = index + 1
+end
+let trimmed = v(out)[best]
+echo "code = $&best"
+echo "vout_trim_v = $&trimmed"
+set best = $&best
+
+* the trimmed die over line and load at its own corner
+alter vcode dc = $best
+option temp={temp}
+dc vgrid 0 {grid_top} 1
+let vout = v(out)[{corner_point}]
+let vtap = v({vtap})[{corner_point}]
+let outmin = vecmin(v(out))
+let outmax = vecmax(v(out))
+echo "vout_v = $&vout"
+echo "vtap_v = $&vtap"
+echo "vout_min_v = $&outmin"
+echo "vout_max_v = $&outmax"
+
+* reference over temperature at the trim supply and load
+alter vgrid dc = {trim_point}
+dc temp {temp_low} {temp_high} {temp_step}
+let tap = v({vtap})
+wrdata trim_vtap.dat tap
+let tapmax = vecmax(tap)
+let tapmin = vecmin(tap)
+let tapmean = mean(tap)
+echo "vtap_max_v = $&tapmax"
+echo "vtap_min_v = $&tapmin"
+echo "vtap_mean_v = $&tapmean"
+.endc
+.end
+"""
+
+# bit i of the code, with half a count of margin against the sweep's rounding
+PIN = "bt{index} t{index}s 0 v=v(vdd)*(floor((v(code) + 0.5)/{weight}) - 2*floor((v(code) + 0.5)/{double}))\n" \
+      "rt{index} t{index}s t{index} 1k\n"
+
+
+class TrimError(Exception):
+    pass
+
+
+def grid_point(supply, load):
+    """Index of a supply and load in the swept grid."""
+    matches = [index for index, value in enumerate(SUPPLIES) if math.isclose(value, supply)]
+    if not matches:
+        raise TrimError(f"the supply {supply:g} V is not in the swept grid {SUPPLIES}")
+    return matches[0] * len(LOADS) + LOADS.index(load)
+
+
+def deck(where, cells, netlist=None, vtap="xdut.xref.vtap", nodeset=None):
+    return DECK.format(
+        corner=where["name"], header=where["header"], cells=cells, temp=where["temp"],
+        netlist=f'.include "{netlist}"\n' if netlist else "", trim_temp=TRIM_TEMP,
+        pins="".join(PIN.format(index=index, weight=1 << index, double=2 << index) for index in range(BITS)),
+        taps=" ".join(f"t{index}" for index in range(BITS)), middle=MIDDLE, top=TOP, target=TARGET,
+        nodeset=nodeset if nodeset is not None else ".nodeset v(xdut.xtia.xopen.reff)=1.0 v(out)=1.2\n",
+        supplies=" ".join(map(str, SUPPLIES)), loads=" ".join(f"{load:g}" for load in LOADS),
+        loads_count=len(LOADS), supply_low=SUPPLIES[0], supply_step=SUPPLIES[1] - SUPPLIES[0],
+        load_low=LOADS[0], load_step=LOADS[1] - LOADS[0], grid_top=len(SUPPLIES) * len(LOADS) - 1,
+        trim_point=grid_point(TRIM_SUPPLY, LOAD), corner_point=grid_point(where["vdd"], LOAD), vtap=vtap,
+        temp_low=TEMP_RANGE[0], temp_high=TEMP_RANGE[1], temp_step=TEMP_STEP)
+
+
+def nearest_code(codes, outputs):
+    """The code whose output is nearest the target; the lower code on a tie."""
+    codes, outputs = np.asarray(codes, dtype=float), np.asarray(outputs, dtype=float)
+    if codes.shape != (TOP + 1,) or outputs.shape != codes.shape:
+        raise TrimError(f"{codes.size} codes in the sweep, not {TOP + 1}")
+    if not (codes == np.arange(TOP + 1)).all():
+        raise TrimError("the sweep does not step the codes 0 to 63 in order")
+    return int(np.argmin(abs(outputs - TARGET)))
+
+
+def figures(printed, curve=None):
+    """The bench's figures from what the deck printed; curve is the code sweep, which
+    must agree with the printed code."""
+    code = printed["code"]
+    if code != int(code) or not 0 <= code <= TOP:
+        raise TrimError(f"the search ended on code {code:g}, outside 0 to {TOP}")
+    code = int(code)
+    if curve is not None and nearest_code(*curve) != code:
+        raise TrimError(f"the deck kept code {code}, the sweep's nearest is {nearest_code(*curve)}")
+    mean = printed["vtap_mean_v"]
+    if not 0 < printed["vtap_min_v"] <= mean <= printed["vtap_max_v"]:
+        raise TrimError("the temperature sweep of VTAP is not ordered min <= mean <= max")
+    if not printed["vout_min_v"] <= printed["vout_v"] <= printed["vout_max_v"]:
+        raise TrimError("the output at the corner lies outside its own line and load extremes")
+    span = TEMP_RANGE[1] - TEMP_RANGE[0]
+    coefficient = (printed["vtap_max_v"] - printed["vtap_min_v"]) / (mean * span) * 1e6
+    return [("vout_v", printed["vout_v"]), ("vout_min_v", printed["vout_min_v"]),
+            ("vout_max_v", printed["vout_max_v"]), ("vout_untrimmed_v", printed["vout_untrimmed_v"]),
+            ("vout_trim_v", printed["vout_trim_v"]), ("code", code), ("code_margin", min(code, TOP - code)),
+            ("vtap_v", printed["vtap_v"]), ("vtap_tc_ppm_k", coefficient)]
+
+
+def run(where, cells=ROOT / "cells" / "qr_rx.spice", **options):
+    folder = Path(where["folder"])
+    text = extract.ngspice(folder, "trim.sp", deck(where, cells, where.get("netlist"), **options))
+    codes, outputs = extract.read_table(folder / "trim_codes.dat", 1)
+    return figures(extract.read_printed(text, FIGURES), (codes, outputs[:, 0]))
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description="trim at 27 C and 1.8 V, then the trimmed die at the corner "
+                                        "that signoff sets").parse_args(argv)
+    try:
+        lines = run(extract.corner())
+    except (TrimError, extract.ExtractError, OSError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        if not math.isfinite(value):
+            print(f"trim: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
