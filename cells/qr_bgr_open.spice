@@ -80,9 +80,10 @@ xsw sbp EN VSS VSS sg13_hv_nmos w=2u l=1u
 xwamp AMP VSS cparasitic c=10f
 xwmg MG VSS cparasitic c=10f
 
-* compensation, 5.4 pF with 50 kOhm for a left-half-plane zero
-xcc cm o1 cap_cmim w=60u l=60u
-xrz AMP cm VSS rppd w=1u l=50u b=3
+* compensation, 6.5 pF with 78 kOhm: the zero sits below the crossover's second pole at
+* AMP and MG, 5.4 pF with 52 kOhm left 40 deg at ss_cold and ff_cold
+xcc cm o1 cap_cmim w=66u l=66u
+xrz AMP cm VSS rppd w=1u l=75u b=3
 
 * start-up: a replica junction at a few nA against node A. While A is low the
 * comparator pulls k down, which injects up to 0.2 uA into A and kicks the tail;

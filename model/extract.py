@@ -423,14 +423,17 @@ echo "miller_cc = $&cc"
 def ngspice(folder, name, deck):
     path = Path(folder) / name
     path.write_text(deck)
-    log = path.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    log, errors = path.with_suffix(".log"), path.with_suffix(".err")
+    # the two streams in files of their own: written to one file, ngspice's notes on
+    # stderr land in the middle of a printed line on stdout
+    with open(log, "w") as out, open(errors, "w") as err:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
-        raise ExtractError(f"ngspice stopped with exit code {done.returncode}, see {log}")
-    if failure := FAILURE.search(text):
-        raise ExtractError(f"ngspice: {failure[0].strip()}, see {log}")
+        raise ExtractError(f"ngspice stopped with exit code {done.returncode}, see {log} and {errors}")
+    for stream in (text, errors.read_text(errors="replace")):
+        if failure := FAILURE.search(stream):
+            raise ExtractError(f"ngspice: {failure[0].strip()}, see {log} and {errors}")
     return text
 
 

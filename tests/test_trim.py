@@ -1,3 +1,4 @@
+import subprocess
 import sys
 
 import numpy as np
@@ -135,3 +136,12 @@ def test_simulator_error_raises(tmp_path):
     where = {"name": "broken", "header": header, "vdd": 1.8, "temp": 27, "folder": tmp_path}
     with pytest.raises(extract.ExtractError):
         trim.run(where, broken, vtap="xdut.vtap", nodeset="")
+
+
+def test_trim_netlist_is_its_generators_output(tmp_path):
+    # cells/qr_trim.spice is committed beside cells/qr_trim.py and must be what it types out
+    target = tmp_path / "qr_trim.spice"
+    done = subprocess.run([sys.executable, str(ROOT / "cells" / "qr_trim.py"), str(target)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert target.read_bytes() == (ROOT / "cells" / "qr_trim.spice").read_bytes()
