@@ -2,7 +2,7 @@ SYSTEM_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/quietrail.toml
-BENCHES := dc noise psrr loop startup loadstep ota model
+BENCHES := dc noise psrr loop startup loadstep ota model bgrloop bgrstart bgrpsrr trim rxnoise rxpsrr
 B ?= dc
 C ?= tt
 

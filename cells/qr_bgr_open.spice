@@ -49,7 +49,8 @@ xko IBG bc xo VDD sg13_hv_pmos w=40u l=1u ng=5
 
 * amplifier, first stage: the b tap on the output side makes the path through r0
 * and the eight pnps the negative one
-xmt tail MG VDD VDD sg13_hv_pmos w=24u l=6u ng=2    ; 2 uA tail, two mirror units
+xmt tail MG VDD VDD sg13_hv_pmos w=12u l=6u         ; 1 uA tail, one mirror unit: below the second stage's
+*                                                     current at every corner, for slew
 xpa nd ta tail VDD sg13_hv_pmos w=48u l=5u ng=4     ; 240 um2 for offset, weak inversion for noise
 xpb o1 tb tail VDD sg13_hv_pmos w=48u l=5u ng=4
 xca nd vcn na VSS sg13_hv_nmos w=8u l=2u            ; cascoded load for gain at 105 C
@@ -66,7 +67,8 @@ xrbc bc sbp VSS rhigh w=0.5u l=200u b=5             ; keeps the cascodes open be
 
 * second stage, output referred to VDD through its load
 xn2 AMP o1 VSS VSS sg13_hv_nmos w=16u l=5u
-xp2 AMP bp VDD VDD sg13_hv_pmos w=12u l=5u          ; 2.4 uA, sets the slew back from an overshoot
+xp2 AMP bp VDD VDD sg13_hv_pmos w=18u l=5u          ; 3.5 uA at tt, 2.0 uA at ss_cold: it must outrun the
+*                                                     tail, or the miller cap drags AMP down in an overshoot
 * holds o1 near its working level so the miller cap does not kick MG on large swings
 xclo VDD vcn o1 VSS sg13_hv_nmos w=1u l=2u
 
@@ -85,14 +87,15 @@ xwmg MG VSS cparasitic c=10f
 xcc cm o1 cap_cmim w=66u l=66u
 xrz AMP cm VSS rppd w=1u l=75u b=3
 
-* start-up: a replica junction at a few nA against node A. While A is low the
+* start-up: a replica junction at about 0.1 uA against node A. While A is low the
 * comparator pulls k down, which injects up to 0.2 uA into A and kicks the tail;
 * once A nears its level k returns to VDD and both switches are off
 xwk gst bp VDD VDD sg13_hv_pmos w=0.5u l=6u
 xmd gst gst r VSS sg13_hv_nmos w=4u l=1u
 xqr VSS VSS r pnpMPA
-xmc k gst a VSS sg13_hv_nmos w=1u l=8u              ; 1/32 of the replica, a few pA once released
-xref k bp VDD VDD sg13_hv_pmos w=0.5u l=100u        ; comparator reference, about 5 nA
+xmc k gst a VSS sg13_hv_nmos w=1u l=8u              ; 1/32 of the replica: its leak into A once released,
+*                                                     under a nanoampere, follows the supply through bp
+xref k bp VDD VDD sg13_hv_pmos w=0.5u l=100u        ; comparator reference, below a nanoampere
 xli ki bp VDD VDD sg13_hv_pmos w=1u l=5u            ; injection limit
 xsi a k ki VDD sg13_hv_pmos w=1u l=1u
 xst tail k VDD VDD sg13_hv_pmos w=4u l=2u

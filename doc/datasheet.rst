@@ -26,8 +26,39 @@ Because the mirror is referred to VDD, the gate follows the supply at low
 frequency and the pass device's source-gate voltage moves little with it.
 qr_bias and qr_ota together form qr_core, which is drawn.
 
+Trimmed reference and the receiver supply
+-----------------------------------------
+
+qr_ref gives the regulator a reference of its own. A current-mode (Banba)
+bandgap, qr_bgr, drives its output current IBG, PTAT plus CTAT, into the rppd
+trim string of qr_trim, so that VTAP = (R2(code) / R1) (VEB + (R1 / R0) UT
+ln 8); all three resistors are rppd, and their common temperature
+coefficient cancels. The bandgap's amplifier has PMOS inputs at 3/5 of each
+split R1 and a second stage whose output is referred to VDD, for about
+120 dB of loop gain, which keeps VTAP's supply rejection above 60 dB at DC.
+Its start-up compares node A with a replica junction and injects into node A
+until the PNPs conduct. qr_refbuf buffers VTAP and low-passes it at 10 kHz,
+and qr_refsel passes either the VREF pin (REFSEL low) or the trimmed
+reference (REFSEL high) to the regulator's own filter. The bandgap runs
+whenever EN is high, in either REFSEL state. qr_rx, for now, is qr_ref with
+qr_ldo; the second output, the power modes and the serial control port are
+not built yet.
+
+The trim code T5..T0 (code 32 in the middle) moves VTAP in steps of about
+0.14 % over about +-4.5 %. Each die is trimmed once, at 27 C and 1.8 V with
+3 mA on OUT, to the code whose OUT is nearest 1.200 V, which removes the
+bandgap's error, the first stage's offset and the divider's error together.
+The ``trim`` bench does this for each mismatch sample at each corner on one
+netlist, then measures the trimmed die at the corner's temperature and
+supply; the rows ``ref_function``, ``trim_accuracy_low`` and
+``trim_accuracy_high`` and ``trim_code_margin`` below come from it. It also
+prints VTAP's temperature coefficient by the box method over -40 to 105 C at
+1.8 V (``vtap_tc_ppm_k``), which no row limits.
+
 Ports
 -----
+
+qr_ldo has VDD, VSS, VREF and OUT; qr_rx adds EN, REFSEL and T0..T5.
 
 .. list-table::
    :header-rows: 1
@@ -48,6 +79,16 @@ Ports
    * - OUT
      - output
      - 1.2 V, 0 to 3 mA, with the load's 100 pF to VSS
+   * - EN
+     - input, qr_ref and qr_rx
+     - VDD level; high runs the bandgap and its buffer, low turns them off
+       (below 0.1 uA)
+   * - REFSEL
+     - input, qr_ref and qr_rx
+     - VDD level; low takes the VREF pin, high the trimmed reference
+   * - T0..T5
+     - input, qr_ref and qr_rx
+     - VDD levels; the trim code, T5 the most significant bit
 
 Operating conditions
 --------------------
@@ -128,9 +169,14 @@ These checks are not run, or these targets are missed:
 - The design aimed for a 2.2 MHz crossover at the slowest corner to give the
   26 dB PSRR stretch row some margin. The crossover reaches 2.14 MHz at
   ss_hot, where the stretch row still reads 26.2 dB.
-- Mismatch runs on the accuracy rows and the core's start-up at every
-  corner, and on the error budget's offset and divider shares at tt alone.
-  Every other row runs without mismatch.
+- Mismatch runs on the accuracy rows, the core's and the bandgap's start-up
+  and the trim rows at every corner, and on the error budget's offset and
+  divider shares at tt alone. Every other row, the bandgap's loop and supply
+  rejection and OUT's noise and rejection on the internal reference among
+  them, runs without mismatch.
+- The corner crossings (below) do not run the reference's benches, which
+  came after their run; the reference's rows are judged at the five locked
+  corners only.
 - The corner crossings (``make crossings``, outside CI) run eight
   testbenches at six crossings of the supply, temperature and process
   ranges. In the run of 2026-12-25 recorded in ``doc/crossings.rst`` no row
@@ -138,9 +184,23 @@ These checks are not run, or these targets are missed:
   (ff_hot_wcs). Skewed MOS corners (sf, fs), the other supply end, split
   passives, the model and budget testbenches and the accuracy rows are left
   out there, each for the reason given in the record.
-- The rows of the receiver supply (qr_rx) are in the locked limits but
-  came after the CI run of the table. Its parts are not built yet, so those
-  rows stand in ``signoff/pending``.
+- The reference's blocks (qr_bgr_open, qr_trim, qr_refbuf, qr_refsel) are
+  not drawn. They run from their schematics with estimated wire loads, so
+  the bandgap's loop is judged on the schematic alone.
+- The first-cut budget of qr_bgr_open, 20 uA with its 5 uA output, is
+  exceeded at ff_cold (21.8 uA on the schematic, ``doc/design_notes.rst``):
+  the second stage's current, which keeps the start-up from ringing, runs
+  high there.
+- The trim bench sweeps all 64 codes in one dc sweep and keeps the nearest,
+  rather than a binary search with its neighbours; both end on the nearest
+  code, and the sweep is faster in ngspice.
+- VTAP's temperature coefficient after trim is printed by the trim bench
+  (``vtap_tc_ppm_k``) and limited by no row.
+- The rows of the second output (la_*), the receiver's start-up
+  (rx_startup*), the control register (ctrl_*) and its flow (flow_*) are
+  locked but their parts are not built, so they stand in
+  ``signoff/pending``, together with the cells and the design-review faults
+  (R25 to R28, R31, R32) not built yet.
 
 Curves
 ------

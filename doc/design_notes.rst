@@ -178,6 +178,84 @@ Model parameter dropped without an error
    the default. The extraction and the model testbench now stop on that
    warning.
 
+Trimmed reference
+-----------------
+
+Bandgap loop short of margin at the cold corners
+   The first compensation of qr_bgr_open, 5.4 pF with 52 kOhm, left 40.9
+   degrees of phase margin at ss_cold and 40.3 degrees at ff_cold against
+   45 (bgrloop, schematic, at 3b7878a). Its left-half-plane zero, 1 / (2 pi
+   Rz Cc), sat at 570 kHz, twice the crossover, where it returned little
+   phase before the second pole at AMP and MG (the whole mirror's gates).
+   Cc is now 6.5 pF with 78 kOhm, a zero at 310 kHz: 61.0 degrees at
+   ff_cold and 65.0 at ss_cold (bgrloop, schematic, at 2c309d1). The
+   present margins come from the CI run at CIRUN.
+
+Bandgap start-up ringing at ss_cold
+   With the 6.5 pF compensation every one of the 30 bgrstart samples at
+   ss_cold settled in 20.5 to 24.4 us against 20 us, and one sample at tt
+   took 21.4 us (schematic, at 2c309d1). At ss_cold the second stage's load
+   carried 1.33 uA and the first stage's tail 1.86 uA (operating point,
+   schematic, at 2c309d1). After the supply ramp the core overshot (VTAP up
+   to 1.58 V); the first stage's output then fell at the tail's current, and
+   the Miller capacitor pulled AMP down faster than the load could lift it,
+   so the mirror's gates fell further and the tail, a mirror copy, grew.
+   VTAP rang between 0.39 and 1.58 V, and each dip of node A re-armed the
+   start-up. The tail is now one mirror unit (1 uA) and the load 18/5 um
+   (2.0 uA at ss_cold, 3.5 uA at tt), so the load outruns the tail at every
+   corner: 13.3 to 13.8 us at ss_cold (schematic variant of 2c309d1 with
+   the sizes of the commit that follows it). The present figures come from
+   the CI run at CIRUN.
+
+Faster start-up release against supply rejection
+   The start-up's comparator reference, below a nanoampere, lets k rise at
+   about 0.2 V/us after release, so the injection runs on for some 3 us
+   after node A reaches its level. A reference and a sense device eight
+   times wider released sooner but did not cure the ringing above (26 of 30
+   samples still above 20 us at ss_cold, 13.7 to 22.4 us), and with the
+   present tail and load they cost VTAP's supply rejection: 53.6 dB at
+   ss_cold and 54.4 to 59.98 dB at the other corners against 60 (bgrpsrr,
+   schematic variants of 2c309d1). The wider sense device leaks eight
+   times more into node A once released, a few nanoamperes, and that leak
+   scales with the resistor-biased replica current, which follows the
+   supply; this path is read from the circuit and was not isolated in a
+   run. The first sizes were kept: 65.1 dB and 13.3 to 13.8 us at ss_cold
+   (schematic variant of 2c309d1 with the present sizes).
+
+Bandgap current over its budget at ff_cold
+   The architecture's first-cut budget for qr_bgr_open is 20 uA in all. The
+   bgrloop bench's supply current, which includes the 5 uA IBG into the trim
+   string, reads IQTT uA at tt but IQFF uA at ff_cold (schematic, CI run at
+   CIRUN), where the resistor-biased second stage
+   and the PTAT mirror both run high. The second stage's current is what
+   keeps the start-up from ringing (above), so the budget is left over at
+   ff_cold and written down here and in ``signoff/pending``.
+
+Internal reference's ripple at 100 kHz
+   With VTAP wired straight to the selector, OUT's supply rejection at
+   100 kHz on the internal reference was 18.1 dB at ff_hot against 20 dB
+   (rxpsrr, schematic variant of 2c309d1): above the bandgap loop's
+   crossover VTAP follows the supply, and the channel's filter removes only
+   part of it. A buffer alone did not help: its output amplified the supply
+   ripple by 9.9 dB at 100 kHz, and the row read 17.5 dB (same variant, with
+   the buffer). qr_refbuf now ends in a 10 kHz low-pass (2 MOhm of rhigh,
+   8 pF of cap_cmim) before the selector, and VTAP itself stays unfiltered
+   for the trim. The present figures come from the CI run at CIRUN.
+
+Trim run lost to a line broken by the solver's notes
+   In the first 30-sample trim run at tt (3b7878a), sample 25 stopped with
+   "the deck printed no vtap_v". ngspice's gmin stepping notes, written to
+   standard error, landed inside a line of standard output in the one log
+   both streams shared. ``model/extract.py`` now writes the two streams to
+   separate files and looks for failures in both.
+
+A code search by separate operating points
+   Each separate operating point of the bandgap needs gmin stepping, about
+   3 s at tt, so a binary search with its neighbours took some 30 s a sample
+   before any line or load point. The trim bench now sweeps the code source
+   in one dc sweep, which continues from its last point, and keeps the
+   nearest of all 64 codes; the line and load grid is swept the same way.
+
 Benches
 -------
 

@@ -276,3 +276,52 @@ from its layout. A row covered by reading alone says so.
        for byte. Each figure in the design notes names its commit and
        source.
      - ``tests/test_gmid.py``, reading of ``doc/design_notes.rst``.
+   * - R29
+     - high
+     - A bandgap start-up that releases on branch current, as qr_bias's
+       does, leaves the loop nothing to correct: below about 60 % of the
+       final current the PNPs barely conduct, both nodes sit at R1 times the
+       current, and the amplifier sees only its own offset. Every sample
+       whose offset has the wrong sign falls back.
+     - The start-up compares node A with a replica junction at about
+       0.1 uA, injects up to 0.2 uA into node A and kicks the amplifier's
+       tail while A is low, and releases once A nears the replica's level;
+       with EN low it is off. The tail (1 uA) stays below the second
+       stage's current at every corner, so the Miller capacitor cannot drag
+       the mirror's gates down after an overshoot and re-arm the start-up
+       (doc/design_notes.rst, Bandgap start-up ringing at ss_cold).
+     - ``bgr_startup``, 30 mismatch samples at every corner, ss_cold at
+       -40 C among them, CI run at FINAL.
+   * - R30
+     - high
+     - An amplifier whose output is referred to VSS moves the mirror's
+       gates with the supply only through an input error, and VTAP's supply
+       gain becomes about R2 / (k dZ A): near -26 dB for a gain of 365, so
+       OUT on the internal reference would move some 12 mV over the line
+       range. Above the bandgap loop's crossover VTAP follows the supply
+       whatever the gain, and OUT's rejection at 100 kHz read 18.1 dB at
+       ff_hot with VTAP wired straight to the selector (rxpsrr, schematic
+       variant of 2c309d1).
+     - The amplifier's second stage is an NMOS on a PMOS load from VDD, so
+       AMP is referred to VDD; a cascoded first stage gives a loop gain of
+       about 120 dB. The mirror drains are cascoded. qr_refbuf ends in a
+       10 kHz low-pass before the selector, and VTAP stays unfiltered for
+       the trim.
+     - ``bgr_psrr_dc`` (at least 60 dB at DC), ``rx_psrr_dc`` and
+       ``rx_psrr_100k`` on the internal reference, the trim rows over 1.7 to
+       1.9 V, and the loop gain printed by bgrloop (``tdc_db``), CI run at
+       FINAL.
+   * - R33
+     - medium
+     - The bandgap's two paths around the mirror differ by about 2.8 in
+       impedance (Z_A about 12 kOhm, Z_B about 34 kOhm). If the path through
+       R0 and the eight PNPs is the positive one the core latches. Once the
+       bandgap is drawn, its amplifier output and mirror gate would be one
+       extracted net and no loop bench could break it.
+     - The b tap drives the first stage's output side, which makes that path
+       the negative one. qr_bgr_open keeps AMP and MG as ports, and qr_bgr
+       joins them, as qr_ldo joins FBO and FBI.
+     - ``bgr_stability`` and ``bgrloop_op`` at every corner on the
+       schematic; the planted fault ``bgr_inputs_swapped`` (the inputs
+       exchanged: VTAP at 1.70 V, no crossover), caught by ``bgrloop_op``,
+       CI run at FINAL. The extracted bandgap is not drawn yet.

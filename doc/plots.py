@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Generates the datasheet's curves in doc/ (psrr.png, noise.png, loop.png, loadstep.png and
-startup.png) from the benches' wrdata files. The loop, load-step and start-up curves are drawn at
-tt and at the corner where their rows come nearest the limit in the same run."""
+"""Generates the datasheet's curves in doc/ (psrr.png, noise.png, loop.png, loadstep.png,
+startup.png and trim.png) from the benches' wrdata files. The loop, load-step and start-up curves
+are drawn at tt and at the corner where their rows come nearest the limit in the same run."""
 import argparse
 import csv
 import dataclasses

@@ -151,7 +151,7 @@ CORE_SUBCKT = re.compile(rf"(?im)^\.subckt\s+{CORE}\s")
 
 
 def netlist_of(folder):
-    """'extracted' or 'schematic': how qr_core ran in one run folder."""
+    """'extracted' or 'schematic': how qr_core ran in one run folder; 'schematic' where no qr_core ran."""
     cells = folder / "cells.spice"
     try:
         text = cells.read_text()
@@ -171,6 +171,9 @@ def netlist_of(folder):
             raise ResultsError(f"{deck} holds a {CORE} of its own")
 
     headings = CORE_HEADING.findall(text)
+    if not headings and not CORE_SUBCKT.search(text) and not re.search(rf"(?im)^x\S*\s.*\s{CORE}\s*$", text):
+        # a bench of blocks that are not drawn, such as the bandgap's, runs no qr_core at all
+        return "schematic"
     if len(headings) != 1 or len(CORE_SUBCKT.findall(text)) != 1:
         raise ResultsError(f"{cells} holds {len(headings)} headed copies of {CORE}, not one")
     return "extracted" if headings[0] else "schematic"

@@ -138,6 +138,19 @@ def test_netlist_of_single_runs():
     assert results.netlist_of(NETLISTS / "model_schematic") == "schematic"
 
 
+def test_run_without_the_core_is_schematic(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "cells.spice").write_text("* qr_bgr_open\n.subckt qr_bgr_open VDD VSS EN IBG AMP MG\n.ends\n")
+    (run / "run.sp").write_text("* a bandgap bench\n.include cells.spice\nxbgr vdd 0 en ibg amp mg qr_bgr_open\n")
+    assert results.netlist_of(run) == "schematic"
+
+    # a cell that instantiates qr_core without its definition is no bench without the core
+    (run / "cells.spice").write_text("* qr_ldo\n.subckt qr_ldo VDD VSS VREF OUT\nxcore VDD VSS r f g qr_core\n.ends\n")
+    with pytest.raises(results.ResultsError, match="0 headed copies of qr_core"):
+        results.netlist_of(run)
+
+
 def test_unreadable_netlists_raise(tmp_path):
     shutil.copytree(NETLISTS / "psrr_extracted", tmp_path / "run")
     cells = tmp_path / "run" / "cells.spice"
