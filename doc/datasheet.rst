@@ -133,8 +133,11 @@ runs ``signoff run`` on ``signoff/quietrail.toml`` and
 ``signoff/quietrail_core.toml``). The source column says what was simulated:
 
 - extracted: qr_core ran as the netlist extracted from its layout
-  (capacitance only), and qr_rcf, qr_pass, qr_miller and qr_fb ran from their
-  schematics with estimated wire loads between the blocks;
+  (capacitance only), and qr_rcf, qr_pass, qr_miller and qr_fb, and on the
+  internal reference the reference's blocks, ran from their schematics with
+  estimated wire loads between the blocks;
+- schematic: the bandgap's own benches (bgrloop, bgrstart, bgrpsrr), which
+  hold no drawn cell, ran from the schematics;
 - extracted, core alone: qr_core's own configuration, its extracted netlist
   without the other blocks;
 - model: the Verilog-A model with its parameters extracted at the same

@@ -204,7 +204,7 @@ Bandgap start-up ringing at ss_cold
    start-up. The tail is now one mirror unit (1 uA) and the load 18/5 um
    (2.0 uA at ss_cold, 3.5 uA at tt), so the load outruns the tail at every
    corner: 13.3 to 13.8 us at ss_cold (schematic variant of 2c309d1 with
-   the sizes of the commit that follows it). The present figures come from
+   the sizes of a13cebb). The present figures come from
    the CI run at CIRUN.
 
 Faster start-up release against supply rejection
@@ -220,7 +220,7 @@ Faster start-up release against supply rejection
    scales with the resistor-biased replica current, which follows the
    supply; this path is read from the circuit and was not isolated in a
    run. The first sizes were kept: 65.1 dB and 13.3 to 13.8 us at ss_cold
-   (schematic variant of 2c309d1 with the present sizes).
+   (schematic variant of 2c309d1 with the sizes of a13cebb).
 
 Bandgap current over its budget at ff_cold
    The architecture's first-cut budget for qr_bgr_open is 20 uA in all. The

@@ -760,7 +760,8 @@ def plot_trim(context):
     temp_axes.set_title("Trimmed VTAP, 1.8 V, box coefficient")
     temp_axes.legend(loc="lower center")
     finish(plt, figure, DOC / "trim.png",
-           f"extracted qr_core, {' / '.join(context.corners)} without mismatch, each trimmed at 27 C and 1.8 V, "
+           f"extracted qr_core, reference blocks from their schematics, {' / '.join(context.corners)} "
+           f"without mismatch, each trimmed at 27 C and 1.8 V, "
            f"{context.origin}")
 
 
