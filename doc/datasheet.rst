@@ -275,6 +275,22 @@ and draws tt beside the corner with the largest filter time constant in that
 run (ss_cold, 119.5 us). The dotted red curve is REFF of an ideal filter at
 the 140 us limit, and the red bar is the 1.176 to 1.224 V window at 1 ms.
 
+Trim
+^^^^
+
+.. image:: trim.png
+
+Left, OUT at 3 mA against the code at 27 C and 1.8 V, each corner's process
+without mismatch; the dot is the code kept, the nearest to 1.200 V. One step
+moves OUT by about 1.7 mV, and the range spans about 1.14 to 1.26 V, so
+the 1.176 to 1.224 V window (dashed) lies well inside it. The ss corners
+share one curve at 27 C, as do the ff corners. Right, VTAP of the trimmed
+die over -40 to 105 C at 1.8 V, with its box coefficient: 10 to 13 ppm/K
+in the runs of this plot (``make plots`` at commit 21c5920, extracted qr_core
+with the reference's blocks from their schematics). The curvature is the
+bandgap's own; the 30 mismatch samples of the CI run spread the coefficient
+further, and no row limits it.
+
 Core layout
 ^^^^^^^^^^^
 
