@@ -191,7 +191,8 @@ These checks are not run, or these targets are missed:
   not drawn. They run from their schematics with estimated wire loads, so
   the bandgap's loop is judged on the schematic alone.
 - The first-cut budget of qr_bgr_open, 20 uA with its 5 uA output, is
-  exceeded at ff_cold (21.8 uA on the schematic, ``doc/design_notes.rst``):
+  exceeded at the ff corners (21.8 uA at ff_cold and 23.7 uA at ff_hot on
+  the schematic, CI run at 0c43e3c, ``doc/design_notes.rst``):
   the second stage's current, which keeps the start-up from ringing, runs
   high there.
 - The trim bench sweeps all 64 codes in one dc sweep and keeps the nearest,
@@ -288,8 +289,9 @@ share one curve at 27 C, as do the ff corners. Right, VTAP of the trimmed
 die over -40 to 105 C at 1.8 V, with its box coefficient: 10 to 13 ppm/K
 in the runs of this plot (``make plots`` at commit 21c5920, extracted qr_core
 with the reference's blocks from their schematics). The curvature is the
-bandgap's own; the 30 mismatch samples of the CI run spread the coefficient
-further, and no row limits it.
+bandgap's own. Over the 30 mismatch samples at every corner of the CI run
+at 0c43e3c (the same sources) the coefficient reads 6.7 to 33.6 ppm/K, and
+no row limits it.
 
 Core layout
 ^^^^^^^^^^^

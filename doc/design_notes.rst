@@ -189,7 +189,7 @@ Bandgap loop short of margin at the cold corners
    phase before the second pole at AMP and MG (the whole mirror's gates).
    Cc is now 6.5 pF with 78 kOhm, a zero at 310 kHz: 61.0 degrees at
    ff_cold and 65.0 at ss_cold (bgrloop, schematic, at 2c309d1). The
-   present margins come from the CI run at CIRUN.
+   present margins come from the CI run at 0c43e3c.
 
 Bandgap start-up ringing at ss_cold
    With the 6.5 pF compensation every one of the 30 bgrstart samples at
@@ -202,10 +202,11 @@ Bandgap start-up ringing at ss_cold
    so the mirror's gates fell further and the tail, a mirror copy, grew.
    VTAP rang between 0.39 and 1.58 V, and each dip of node A re-armed the
    start-up. The tail is now one mirror unit (1 uA) and the load 18/5 um
-   (2.0 uA at ss_cold, 3.5 uA at tt), so the load outruns the tail at every
+   (2.0 uA at ss_cold and 3.5 uA at tt at the operating point, schematic,
+   with the sizes of a13cebb), so the load outruns the tail at every
    corner: 13.3 to 13.8 us at ss_cold (schematic variant of 2c309d1 with
    the sizes of a13cebb). The present figures come from
-   the CI run at CIRUN.
+   the CI run at 0c43e3c.
 
 Faster start-up release against supply rejection
    The start-up's comparator reference, below a nanoampere, lets k rise at
@@ -222,14 +223,14 @@ Faster start-up release against supply rejection
    run. The first sizes were kept: 65.1 dB and 13.3 to 13.8 us at ss_cold
    (schematic variant of 2c309d1 with the sizes of a13cebb).
 
-Bandgap current over its budget at ff_cold
+Bandgap current over its budget at the ff corners
    The architecture's first-cut budget for qr_bgr_open is 20 uA in all. The
    bgrloop bench's supply current, which includes the 5 uA IBG into the trim
-   string, reads IQTT uA at tt but IQFF uA at ff_cold (schematic, CI run at
-   CIRUN), where the resistor-biased second stage
+   string, reads 19.0 uA at tt but 21.8 uA at ff_cold and 23.7 uA at ff_hot
+   (schematic, CI run at 0c43e3c), where the resistor-biased second stage
    and the PTAT mirror both run high. The second stage's current is what
    keeps the start-up from ringing (above), so the budget is left over at
-   ff_cold and written down here and in ``signoff/pending``.
+   the ff corners and written down here and in ``signoff/pending``.
 
 Internal reference's ripple at 100 kHz
    With VTAP wired straight to the selector, OUT's supply rejection at
@@ -240,7 +241,7 @@ Internal reference's ripple at 100 kHz
    ripple by 9.9 dB at 100 kHz, and the row read 17.5 dB (same variant, with
    the buffer). qr_refbuf now ends in a 10 kHz low-pass (2 MOhm of rhigh,
    8 pF of cap_cmim) before the selector, and VTAP itself stays unfiltered
-   for the trim. The present figures come from the CI run at CIRUN.
+   for the trim. The present figures come from the CI run at 0c43e3c.
 
 Trim run lost to a line broken by the solver's notes
    In the first 30-sample trim run at tt (3b7878a), sample 25 stopped with
@@ -288,3 +289,11 @@ Worst PSRR frequency lost
    comparing each point with the value from ``meas ... min``. At tt no point
    compared equal and ``worst_mhz`` read 0. The bench now tracks the minimum
    itself over the sweep (22.4 MHz at tt, extracted core at 13e4232).
+
+Results table stopped on the statistic rows
+   Run on the reports of the CI run at 0c43e3c, ``doc/results.py`` stopped
+   with "no run folder .../dc/tt,_3sigma_of_30_samples": it looked for the
+   netlist behind each value in a folder named after the value's place, and
+   a statistic over 30 samples has no folder of its own. A statistic now
+   stands for the folders of all its samples, each of which must exist and
+   hold the same netlist.

@@ -5,10 +5,13 @@ Each row below is a hazard of the regulator or of its verification: the case
 that fails without the fix, its severity, the fix as built, and the row, test
 or run that covers it. Figures in the Failing case column are estimates of the
 unfixed design unless a run is named. Figures in the Covered by column come
-from the CI run at commit 45030c6 (``bash .ci/run`` in a fresh clone, which
-ran ``signoff run`` on ``signoff/quietrail.toml`` and
-``signoff/quietrail_core.toml``, both SIGNOFF PASS), with qr_core extracted
-from its layout. A row covered by reading alone says so.
+from the CI run at commit 0c43e3c (``bash .ci/run`` in a fresh clone, which
+ran ``signoff run`` on ``signoff/quietrail.toml``, SIGNOFF OPEN on the ten
+pending rows whose parts are not built, and on
+``signoff/quietrail_core.toml``, SIGNOFF PASS), with qr_core extracted from
+its layout and the reference's blocks from their schematics. The regulator's
+figures of that run equal those of the earlier CI run at 45030c6, row for
+row. A row covered by reading alone says so.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +33,7 @@ from its layout. A row covered by reading alone says so.
        1 / (beta gm1), so its zero stays in the left half plane above the
        crossover.
      - ``phase_margin`` at 50 uA, 300 uA, 1 mA and 3 mA at every corner,
-       64.1 degrees worst (ff_hot, 50 uA), CI run at 45030c6.
+       64.1 degrees worst (ff_hot, 50 uA), CI run at 0c43e3c.
        ``tests/test_size.py`` holds the Cc and Rz equations of
        ``design/size.py``.
    * - R2
@@ -42,7 +45,7 @@ from its layout. A row covered by reading alone says so.
      - The divider carries 144 uA at tt (six 1.39 kOhm rppd units), the
        least current of the pass device.
      - ``phase_margin_noload`` (at least 45 degrees at iload = 0, every
-       corner), 59.4 degrees worst (ff_hot), CI run at 45030c6.
+       corner), 59.4 degrees worst (ff_hot), CI run at 0c43e3c.
    * - R3
      - medium
      - A 1 kHz reference filter becomes a 255 us time constant at ss_cold
@@ -51,7 +54,7 @@ from its layout. A row covered by reading alone says so.
      - The filter is 7.1 MOhm of rhigh and 10.1 pF of cap_cmim, with a time
        constant of at most 140 us at every corner.
      - ``filter_tau``, 119.5 us worst (ss_cold), and ``startup``, 1.2013 to
-       1.2024 V at 1 ms, CI run at 45030c6.
+       1.2024 V at 1 ms, CI run at 0c43e3c.
    * - R4
      - high
      - PSRR at 100 kHz is about 20 log(1 + UGF / 100 kHz). A 1 MHz crossover
@@ -63,7 +66,7 @@ from its layout. A row covered by reading alone says so.
        not reached (2.14 MHz at ss_hot).
      - ``psrr_100k`` and ``psrr_100k_stretch``, 26.2 dB worst (ss_hot), and
        ``ugf_floor`` (at least 1.5 MHz at 3 mA), 2.14 MHz worst (ss_hot), CI
-       run at 45030c6.
+       run at 0c43e3c.
    * - R5
      - medium
      - An ammeter inside qr_core is an ideal element that LVS refuses, and a
@@ -75,7 +78,7 @@ from its layout. A row covered by reading alone says so.
      - ``bias_start_20u``, ``bias_settled_1m`` and the operating-point bias
        rows of the noise, psrr and loop testbenches, all read from
        ``v(xdut.xopen.xcore.rs)`` on the extracted core, 274 uV/K worst
-       (ss_hot), CI run at 45030c6.
+       (ss_hot), CI run at 0c43e3c.
    * - R6
      - medium
      - Without locked limits of its own, the drawn core's DRC and LVS would
@@ -83,7 +86,7 @@ from its layout. A row covered by reading alone says so.
      - The lock holds the core's limits (kind analog, the five corners,
        ``core_startup`` and ``core_area`` on qr_core alone), and
        ``signoff/quietrail_core.toml`` includes their copy.
-     - ``signoff run signoff/quietrail_core.toml``, CI run at 45030c6: zero
+     - ``signoff run signoff/quietrail_core.toml``, CI run at 0c43e3c: zero
        DRC errors, LVS match, ``core_startup`` 8.07 us worst (ss_hot, 30
        samples).
    * - R7
@@ -94,7 +97,7 @@ from its layout. A row covered by reading alone says so.
      - The budget gives 40 uVrms to the first stage, 15 to the divider, 15
        to the filter and 10 to the pass device and bias.
      - ``noise`` and ``noise_stretch``, 45.4 uVrms worst (ff_hot), and
-       ``budget_amplifier_noise``, 1.04 to 1.08, CI run at 45030c6.
+       ``budget_amplifier_noise``, 1.04 to 1.08, CI run at 0c43e3c.
    * - R8
      - medium
      - A loop probe cannot be placed inside qr_ldo, where FB is no port, and
@@ -104,7 +107,7 @@ from its layout. A row covered by reading alone says so.
      - qr_ldo_open holds every block and wire load with the feedback net
        split into FBO and FBI. qr_ldo is qr_ldo_open with FBO and FBI
        joined.
-     - The loop rows on qr_ldo_open, CI run at 45030c6. Every other
+     - The loop rows on qr_ldo_open, CI run at 0c43e3c. Every other
        whole-regulator testbench instantiates qr_ldo or qr_ldo_open from the
        same cell files.
    * - R9
@@ -115,7 +118,7 @@ from its layout. A row covered by reading alone says so.
      - FB drives the diode-side device and REF the output-side device.
      - ``ota_polarity`` (GATE rises by at least 0.5 V as FB sweeps 0.96 to
        1.04 V), 1.2816 V worst (ss_hot), and the planted fault
-       ``swapped_pair_inputs``, caught, CI run at 45030c6.
+       ``swapped_pair_inputs``, caught, CI run at 0c43e3c.
    * - S1
      - medium
      - A weak start-up that leaves the bias at 0.1 uA instead of 5 uA, or a
@@ -126,7 +129,7 @@ from its layout. A row covered by reading alone says so.
        and 370 uV/K at 20 us and at 1 ms of the start-up run. A 0.1 uA bias
        reads below 10 uV/K.
      - ``bias_start_20u`` and ``bias_settled_1m`` at every corner, 274 to
-       320 uV/K, CI run at 45030c6.
+       320 uV/K, CI run at 0c43e3c.
    * - R10
      - high
      - The extracted core is one flat netlist. A probe through qr_ldo such as
@@ -138,7 +141,7 @@ from its layout. A row covered by reading alone says so.
        testbench probes ``v(xdut.xopen.xcore.tail)`` and
        ``v(xdut.xopen.xcore.rs)``.
      - Every whole-regulator row of ``signoff/quietrail.toml`` on the
-       extracted core, CI run at 45030c6.
+       extracted core, CI run at 0c43e3c.
    * - R11
      - high
      - The planted fault ``swapped_pair_inputs`` patched only the
@@ -147,7 +150,7 @@ from its layout. A row covered by reading alone says so.
      - The patch also swaps the pair's gate straps in ``layout/core.py``,
        and the fault's build step remakes the GDS.
      - The fault ``swapped_pair_inputs`` on ``ota_polarity``, caught, CI run
-       at 45030c6.
+       at 0c43e3c.
    * - R12
      - medium
      - A pair finger moved out of the centroid but still wired to its own
@@ -157,7 +160,7 @@ from its layout. A row covered by reading alone says so.
      - The layout fault is a finger of the FB device whose drain is strapped
        to GATE, which LVS sees as 9 fingers against 7.
      - The fault ``pair_finger_strapped`` on ``lvs`` of
-       ``signoff/quietrail_core.toml``, caught, CI run at 45030c6.
+       ``signoff/quietrail_core.toml``, caught, CI run at 0c43e3c.
    * - R13
      - medium
      - A circuit fault cannot fail the model's error row, because the model
@@ -167,7 +170,7 @@ from its layout. A row covered by reading alone says so.
        row.
      - ``model_ugf``, 2.15 MHz worst (ss_hot), ``model_psrr_floor``,
        26.2 dB worst (ss_hot), and the fault ``tail_units_dropped`` on
-       ``model_ugf``, caught, CI run at 45030c6.
+       ``model_ugf``, caught, CI run at 0c43e3c.
    * - R14
      - low
      - A start-up inject NMOS placed in the PMOS n-well extracts as a well
@@ -175,7 +178,7 @@ from its layout. A row covered by reading alone says so.
      - The inject device sits in the NMOS unit array beside the sense
        device, inside the substrate-tie ring.
      - LVS of qr_core, and ``core_startup`` over 30 samples at every corner,
-       8.07 us worst (ss_hot), CI run at 45030c6.
+       8.07 us worst (ss_hot), CI run at 0c43e3c.
    * - R15
      - medium
      - The noise, psrr and loop testbenches start from .op. Printing the
@@ -187,7 +190,7 @@ from its layout. A row covered by reading alone says so.
      - ``noise_op_out``, ``noise_op_bias``, ``psrr_op_out``,
        ``psrr_op_bias``, ``loop_op_out`` and ``loop_op_bias`` at every
        corner, outputs 1.2004 to 1.2024 V and 274 to 320 uV/K, CI run at
-       45030c6.
+       0c43e3c.
    * - R16
      - low
      - Rz's rppd body in qr_miller tied to the global node 0 is a hidden
@@ -203,7 +206,7 @@ from its layout. A row covered by reading alone says so.
      - ``requirements.txt`` pins the packages, and the Makefile installs
        them into ``build/venv`` before it uses them. ``.ci/run`` calls the
        same targets.
-     - CI run at 45030c6, in which ``.ci/run`` installs no Python package
+     - CI run at 0c43e3c, in which ``.ci/run`` installs no Python package
        itself (only make, patch, python3 and python3-venv) and ``make
        check`` runs pytest from ``build/venv``.
    * - R18
@@ -232,14 +235,14 @@ from its layout. A row covered by reading alone says so.
      - ``tests/test_psrr_errors.py``, ``test_records.py``,
        ``test_results.py``, ``test_crossings.py``, ``test_deck_loops.py``
        and ``test_trim.py``, and the planted fault ``psrr_worst_swapped``,
-       CI run at FINAL.
+       CI run at 0c43e3c.
    * - R20
      - medium
      - This table told of reviewers and of a plan that the repository does
        not hold, and some rows were untrue of the built design.
      - The table lists hazards alone, each with the row, test or run that
        covers it and the commit of that run.
-     - Reading only, against the CI run at FINAL.
+     - Reading only, against the CI run at 0c43e3c.
    * - R21
      - medium
      - ``doc/results.py`` wrote "extracted" into the Source column by hand,
@@ -248,7 +251,7 @@ from its layout. A row covered by reading alone says so.
      - The label is read from each run's own netlist, and the script stops
        where the runs of one row disagree.
      - ``tests/test_results.py`` with netlists of a schematic run and of an
-       extracted run, CI run at FINAL.
+       extracted run, CI run at 0c43e3c.
    * - R22
      - medium
      - The loop, load-step and start-up curves were drawn at tt alone, while
@@ -291,7 +294,7 @@ from its layout. A row covered by reading alone says so.
        the mirror's gates down after an overshoot and re-arm the start-up
        (doc/design_notes.rst, Bandgap start-up ringing at ss_cold).
      - ``bgr_startup``, 30 mismatch samples at every corner, ss_cold at
-       -40 C among them, CI run at FINAL.
+       -40 C among them, CI run at 0c43e3c.
    * - R30
      - high
      - An amplifier whose output is referred to VSS moves the mirror's
@@ -304,13 +307,13 @@ from its layout. A row covered by reading alone says so.
        variant of 2c309d1).
      - The amplifier's second stage is an NMOS on a PMOS load from VDD, so
        AMP is referred to VDD; a cascoded first stage gives a loop gain of
-       about 120 dB. The mirror drains are cascoded. qr_refbuf ends in a
+       114 to 123 dB over the corners (``tdc_db``). The mirror drains are cascoded. qr_refbuf ends in a
        10 kHz low-pass before the selector, and VTAP stays unfiltered for
        the trim.
      - ``bgr_psrr_dc`` (at least 60 dB at DC), ``rx_psrr_dc`` and
        ``rx_psrr_100k`` on the internal reference, the trim rows over 1.7 to
        1.9 V, and the loop gain printed by bgrloop (``tdc_db``), CI run at
-       FINAL.
+       0c43e3c.
    * - R33
      - medium
      - The bandgap's two paths around the mirror differ by about 2.8 in
@@ -324,4 +327,4 @@ from its layout. A row covered by reading alone says so.
      - ``bgr_stability`` and ``bgrloop_op`` at every corner on the
        schematic; the planted fault ``bgr_inputs_swapped`` (the inputs
        exchanged: VTAP at 1.70 V, no crossover), caught by ``bgrloop_op``,
-       CI run at FINAL. The extracted bandgap is not drawn yet.
+       CI run at 0c43e3c. The extracted bandgap is not drawn yet.

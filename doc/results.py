@@ -102,7 +102,7 @@ DECIMALS = {"V": 4, "uVrms": 1, "dB": 1, "deg": 1, "MHz": 2, "uA": 1, "mV": 1, "
 
 
 # rows read closer than their unit's default
-ROW_DECIMALS = {"model_psrr": 2}
+ROW_DECIMALS = {"model_psrr": 2, "bgr_off_current": 4, "trim_code_margin": 0}
 
 
 def number(value, unit, row=""):
@@ -179,6 +179,9 @@ def netlist_of(folder):
     return "extracted" if headings[0] else "schematic"
 
 
+STATISTIC = re.compile(r"^(\S+), (?:3?sigma) of (\d+) samples$")
+
+
 def folder_of(spec, row, where):
     """signoff names a run's folder after its corner, at values and sample, with '_' for spaces and '='."""
     folder = spec / row["figure"].split(".")[0] / re.sub(r"[ =]", "_", where)
@@ -187,13 +190,22 @@ def folder_of(spec, row, where):
     return folder
 
 
+def folders_of(spec, row, where):
+    """The run folders behind one value: a statistic over samples stands for every sample's run."""
+    if match := STATISTIC.match(where):
+        corner, count = match[1], int(match[2])
+        return [folder_of(spec, row, f"{corner} sample {index}") for index in range(1, count + 1)]
+    return [folder_of(spec, row, where)]
+
+
 def row_netlist(spec, row, found):
     """The netlist of every run behind a row, which must be one and the same."""
     if not found:
         raise ResultsError(f"row {row['name']} has a figure but no value in {spec / 'values.csv'}")
     runs = {}
     for where, _ in found:
-        runs.setdefault(netlist_of(folder_of(spec, row, where)), []).append(where)
+        for folder in folders_of(spec, row, where):
+            runs.setdefault(netlist_of(folder), []).append(folder.name)
     if len(runs) > 1:
         mixed = "; ".join(f"{kind} at {', '.join(places)}" for kind, places in sorted(runs.items()))
         raise ResultsError(f"row {row['name']} ran on different netlists: {mixed}")

@@ -138,6 +138,19 @@ def test_netlist_of_single_runs():
     assert results.netlist_of(NETLISTS / "model_schematic") == "schematic"
 
 
+def test_statistic_stands_for_every_sample_run(tmp_path):
+    row = {"name": "accuracy_low", "figure": "dc.vout_min_v"}
+    for index in range(1, 31):
+        (tmp_path / "dc" / f"tt_sample_{index}").mkdir(parents=True)
+    folders = results.folders_of(tmp_path, row, "tt, 3sigma of 30 samples")
+    assert [folder.name for folder in folders] == [f"tt_sample_{index}" for index in range(1, 31)]
+    assert results.folders_of(tmp_path, row, "tt sample 7") == [tmp_path / "dc" / "tt_sample_7"]
+
+    (tmp_path / "dc" / "tt_sample_30").rmdir()
+    with pytest.raises(results.ResultsError, match="no run folder .*tt_sample_30 for tt sample 30"):
+        results.folders_of(tmp_path, row, "tt, 3sigma of 30 samples")
+
+
 def test_run_without_the_core_is_schematic(tmp_path):
     run = tmp_path / "run"
     run.mkdir()

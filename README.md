@@ -31,10 +31,14 @@ control port are not built yet (`signoff/pending`).
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 at commit 45030c6
+Every figure below comes from the CI run of 2026-12-25 at commit 0c43e3c
 (`bash .ci/run` in a fresh clone, which calls `signoff run` on
-`signoff/quietrail.toml` and `signoff/quietrail_core.toml`; both ended SIGNOFF
-PASS), at the five corners of the specification: tt (1.8 V, 27 C), ss_cold
+`signoff/quietrail.toml` and `signoff/quietrail_core.toml`). The core's
+configuration ended SIGNOFF PASS. The regulator's ended SIGNOFF OPEN: every
+row that fails is one of the ten in `signoff/pending`, whose parts (the second
+output, the receiver's start-up and the control register) are not built, and
+they read "not measured" below. The runs are at the five corners of the
+specification: tt (1.8 V, 27 C), ss_cold
 (1.7 V, -40 C), ss_hot (1.7 V, 105 C), ff_cold (1.9 V, -40 C) and ff_hot
 (1.9 V, 105 C), with the passives at their matching worst or best case. The
 table is printed by `doc/results.py --markdown` from the reports of that run,
@@ -60,6 +64,20 @@ parameters extracted from those blocks at the same corner.
 | Quiescent current, no load | <= 300 uA | 173.8 uA | tt |  | extracted |
 | Undershoot, 0.3 to 3 mA in 1 us | <= 100 mV | 27.1 mV | ss_hot | 14.4 to 27.1 | extracted |
 | Model PSRR error at 100 kHz, 3 mA | <= 3 dB | 0.04 dB | ff_cold | 0.01 to 0.04 | model and extracted |
+| Output at 3 mA on the trimmed internal reference, typical | 1.176 to 1.224 V | 1.2003 V | tt |  | extracted |
+| Output at 3 mA on the trimmed internal reference | 1.176 to 1.224 V | 1.1979 V | ss_cold | 1.1979 to 1.2003 | extracted |
+| Bandgap start-up from a 10 us ramp (30 seeds) | <= 20 us | 16.41 us | ss_hot |  | schematic |
+| Bandgap loop phase margin | >= 45 deg | 75.8 deg | ff_cold | 75.8 to 81.2 | schematic |
+| OUTLA at 6 mA, typical | 1.176 to 1.224 V | not measured |  |  | not run |
+| OUTLA at 6 mA | 1.176 to 1.224 V | not measured |  |  | not run |
+| LA channel phase margin, 50 uA to 6 mA | >= 50 deg | not measured |  |  | not run |
+| OUT 1 ms after a 10 us supply ramp, internal reference | 1.176 to 1.224 V | not measured |  |  | not run |
+| OUTLA 1 ms after a 10 us supply ramp, internal reference | 1.176 to 1.224 V | not measured |  |  | not run |
+| Control register testbench failures | <= 0 | not measured |  |  | not run |
+| Control register outputs unknown after reset | <= 0 | not measured |  |  | not run |
+| Control logic routing, DRC and antenna violations | <= 0 | not measured |  |  | not run |
+| Control logic setup slack, slow and fast corners | >= 0 ns | not measured |  |  | not run |
+| Control logic hold slack, slow and fast corners | >= 0 ns | not measured |  |  | not run |
 | Phase margin, no load | >= 45 deg | 59.4 deg | ff_hot, no load | 59.4 to 75.1 | extracted |
 | Loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot, 3 mA | 2.14 to 3.41 | extracted |
 | First-stage polarity, GATE rise for FB 0.96 to 1.04 V | >= 0.5 V | 1.2816 V | ss_hot | 1.2816 to 1.5567 | extracted |
@@ -82,6 +100,18 @@ parameters extracted from those blocks at the same corner.
 | Divider noise over its budget | 0.8 to 1.25 | 1.01 | ff_cold | 1.01 to 1.02 | extracted |
 | Filter noise over its budget | 0.8 to 1.25 | 0.96 | ff_hot | 0.96 to 0.97 | extracted |
 | Total noise over the budgeted terms | 0.9 to 1.5 | 1.10 | ff_hot | 1.10 to 1.18 | extracted |
+| Bandgap VTAP supply rejection at DC, code 32 | >= 60 dB | 61.6 dB | ss_hot | 61.6 to 68.4 | schematic |
+| Bandgap loop testbench operating point, VTAP | 0.95 to 1.05 V | 0.9950 V | ss_cold | 0.9950 to 1.0015 | schematic |
+| Bandgap supply testbench operating point, VTAP | 0.95 to 1.05 V | 0.9950 V | ss_cold | 0.9950 to 1.0015 | schematic |
+| Reference supply current, EN low | <= 0.1 uA | 0.0018 uA | ff_hot | 0.0000 to 0.0018 | schematic |
+| Trimmed lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1937 V | ss_cold |  | extracted |
+| Trimmed highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2052 V | ss_hot |  | extracted |
+| Trim codes left to the nearer end of the range (30 seeds) | >= 2 | 13 | ss_cold |  | extracted |
+| Output noise, 10 kHz to 10 MHz, 3 mA, internal reference | <= 200 uVrms | 56.4 uVrms | ff_hot | 34.2 to 56.4 | extracted |
+| PSRR at DC, 3 mA, internal reference | >= 50 dB | 57.5 dB | ss_hot | 57.5 to 64.2 | extracted |
+| PSRR at 100 kHz, 3 mA, internal reference | >= 20 dB | 27.2 dB | ss_hot | 27.2 to 36.9 | extracted |
+| Internal-reference noise testbench operating point, output | 1.1 to 1.3 V | 1.1945 V | ss_cold | 1.1945 to 1.2027 | extracted |
+| Internal-reference PSRR testbench operating point, output | 1.1 to 1.3 V | 1.1945 V | ss_cold | 1.1945 to 1.2027 | extracted |
 | Core start-up from a 10 us ramp (30 seeds) | <= 20 us | 8.07 us | ss_hot |  | extracted, core alone |
 | Core area | reported | 28,836 um2 |  |  | layout |
 
@@ -126,7 +156,8 @@ These checks are not run, or these targets are missed:
   not drawn. They run from their schematics with estimated wire loads, so
   the bandgap's loop is judged on the schematic alone.
 - The first-cut budget of qr_bgr_open, 20 uA with its 5 uA output, is
-  exceeded at ff_cold (21.8 uA on the schematic, `doc/design_notes.rst`):
+  exceeded at the ff corners (21.8 uA at ff_cold and 23.7 uA at ff_hot on
+  the schematic, CI run at 0c43e3c, `doc/design_notes.rst`):
   the second stage's current, which keeps the start-up from ringing, runs
   high there.
 - The trim bench sweeps all 64 codes in one dc sweep and keeps the nearest,
