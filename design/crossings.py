@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import datetime
 import json
 import subprocess
@@ -8,6 +7,9 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import values as values_file  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "crossings"
@@ -258,23 +260,10 @@ def netlists(folder):
 
 def read_values(path):
     """The (row, where, value) triples of a run's spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingError(f"no {path}")
-    with open(path, newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0][:3] != ["row", "where", "value"]:
-        raise CrossingError(f"{path}: the header is not row,where,value")
-    values = []
-    for number, line in enumerate(lines[1:], 2):
-        if len(line) < 3:
-            raise CrossingError(f"{path}:{number}: {len(line)} fields")
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise CrossingError(f"{path}:{number}: {line[2]!r} is not a number") from None
-        values.append((line[0], line[1], value))
-    return values
+    try:
+        return values_file.read_values(path)
+    except values_file.ValuesError as error:
+        raise CrossingError(str(error)) from None
 
 
 def margin(row, value):

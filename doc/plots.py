@@ -3,7 +3,6 @@
 startup.png and trim.png) from the benches' wrdata files. The loop, load-step and start-up curves
 are drawn at tt and at the corner where their rows come nearest the limit in the same run."""
 import argparse
-import csv
 import dataclasses
 import math
 import os
@@ -17,6 +16,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "design"))
+import values as values_file  # noqa: E402
+
 CONFIG = "signoff/quietrail.toml"
 RUNS = ROOT / "build" / "plots"
 DOC = ROOT / "doc"
@@ -249,25 +251,10 @@ def check_extracted(out, cell="qr_core"):
 
 def read_values(path):
     """The (row, where, value) triples of a run's spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"no {path}")
-    with open(path, newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0][:3] != ["row", "where", "value"]:
-        raise PlotError(f"{path}: the header is not row,where,value")
-    values = []
-    for number, line in enumerate(lines[1:], 2):
-        if len(line) < 3 or not line[0] or not line[1]:
-            raise PlotError(f"{path}:{number}: not a row, a place and a value: {line}")
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise PlotError(f"{path}:{number}: {line[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise PlotError(f"{path}:{number}: a value that is not finite")
-        values.append((line[0], line[1], value))
-    return values
+    try:
+        return values_file.read_values(path)
+    except values_file.ValuesError as error:
+        raise PlotError(str(error)) from None
 
 
 def worst_point(values, row, low=None, high=None):

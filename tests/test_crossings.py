@@ -253,7 +253,7 @@ def test_missing_values_raise(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("psrr_100k,ff_hot_wcs,26.4,dB\n", "header"),
     ("row,where,value,unit,netlist\npsrr_100k,ff_hot_wcs,26.4 dB,dB,schematic\n", "not a number"),
-    ("row,where,value,unit,netlist\npsrr_100k\n", "1 fields"),
+    ("row,where,value,unit,netlist\npsrr_100k\n", "not a row, a place and a value"),
 ])
 def test_garbled_values_raise(tmp_path, text, message):
     path = tmp_path / "values.csv"

@@ -16,6 +16,8 @@ SPEC.loader.exec_module(results)
 
 FIXTURES = ROOT / "tests" / "fixtures"
 NETLISTS = FIXTURES / "results_netlists"
+# runs with the core drawn and extracted, and with the core on its schematic
+FOLDERS = {"extracted": "drawn", "schematic": "schematic"}
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 NAMES = ["psrr_100k", "psrr_100k_stretch", "phase_margin", "phase_margin_noload", "model_psrr", "model_ugf"]
 
@@ -41,7 +43,7 @@ def assemble(tmp_path, netlist="extracted", odd=()):
             if folder.exists():
                 continue
             kind = "schematic" if netlist == "extracted" and entry["where"] in odd else netlist
-            shutil.copytree(NETLISTS / f"{'model' if bench == 'model' else 'psrr'}_{kind}", folder)
+            shutil.copytree(NETLISTS / f"{'model' if bench == 'model' else 'psrr'}_{FOLDERS[kind]}", folder)
     return run
 
 
@@ -105,7 +107,7 @@ def test_worst_found_first_or_last(tmp_path, order, name, values, worst, corner,
     for where, _ in entries:
         bench = "model" if name.startswith("model") else "psrr"
         if not (run / "spec" / bench / where).exists():
-            shutil.copytree(NETLISTS / f"{bench}_extracted", run / "spec" / bench / where)
+            shutil.copytree(NETLISTS / f"{bench}_drawn", run / "spec" / bench / where)
     lines, _ = results.config_lines("quietrail", rows("quietrail", [name]), CORNERS, run)
     assert lines[0][2:5] == (f"{worst:.{2 if name == 'model_psrr' else 1}f} dB", corner, spread)
 
@@ -132,9 +134,9 @@ def test_row_on_mixed_netlists_raises(tmp_path, where, row):
 
 
 def test_netlist_of_single_runs():
-    assert results.netlist_of(NETLISTS / "psrr_extracted") == "extracted"
+    assert results.netlist_of(NETLISTS / "psrr_drawn") == "extracted"
     assert results.netlist_of(NETLISTS / "psrr_schematic") == "schematic"
-    assert results.netlist_of(NETLISTS / "model_extracted") == "extracted"
+    assert results.netlist_of(NETLISTS / "model_drawn") == "extracted"
     assert results.netlist_of(NETLISTS / "model_schematic") == "schematic"
 
 
@@ -165,7 +167,7 @@ def test_run_without_the_core_is_schematic(tmp_path):
 
 
 def test_unreadable_netlists_raise(tmp_path):
-    shutil.copytree(NETLISTS / "psrr_extracted", tmp_path / "run")
+    shutil.copytree(NETLISTS / "psrr_drawn", tmp_path / "run")
     cells = tmp_path / "run" / "cells.spice"
     text = cells.read_text()
 
