@@ -190,12 +190,7 @@ def main(argv=None):
     except (TrimError, extract.ExtractError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    for name, value in lines:
-        if not math.isfinite(value):
-            print(f"trim: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return extract.print_figures("trim", lines)
 
 
 if __name__ == "__main__":

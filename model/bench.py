@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import json
-import math
 import subprocess
 import sys
 from pathlib import Path
@@ -209,12 +208,7 @@ def main():
     except (extract.ExtractError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in lines:
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return extract.print_figures("model", lines)
 
 
 if __name__ == "__main__":

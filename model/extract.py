@@ -437,6 +437,16 @@ def ngspice(folder, name, deck):
     return text
 
 
+def print_figures(tool, lines):
+    """Prints a command bench's figures as `name = value` for signoff; 1 if one is not finite."""
+    for name, value in lines:
+        if not math.isfinite(value):
+            print(f"{tool}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def corner():
     try:
         header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
