@@ -238,27 +238,14 @@ def test_limit_text():
 
 # run folders
 
+# the reader itself is tested in test_values.py; here only that its errors become the crossings'
+
 def test_read_values(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\npsrr_100k,ff_hot_wcs,26.4,dB,schematic\n"
-                    "psrr_op_out,ff_hot_wcs,1.219,V,schematic\n")
-    assert crossings.read_values(path) == [("psrr_100k", "ff_hot_wcs", 26.4), ("psrr_op_out", "ff_hot_wcs", 1.219)]
-
-
-def test_missing_values_raise(tmp_path):
-    with pytest.raises(crossings.CrossingError, match="no "):
-        crossings.read_values(tmp_path / "values.csv")
-
-
-@pytest.mark.parametrize("text, message", [
-    ("psrr_100k,ff_hot_wcs,26.4,dB\n", "header"),
-    ("row,where,value,unit,netlist\npsrr_100k,ff_hot_wcs,26.4 dB,dB,schematic\n", "not a number"),
-    ("row,where,value,unit,netlist\npsrr_100k\n", "not a row, a place and a value"),
-])
-def test_garbled_values_raise(tmp_path, text, message):
-    path = tmp_path / "values.csv"
-    path.write_text(text)
-    with pytest.raises(crossings.CrossingError, match=message):
+    path.write_text("row,where,value,unit,netlist\npsrr_100k,ff_hot_wcs,26.4,dB,schematic\n")
+    assert crossings.read_values(path) == [("psrr_100k", "ff_hot_wcs", 26.4)]
+    path.write_text("psrr_100k,ff_hot_wcs,26.4,dB\n")
+    with pytest.raises(crossings.CrossingError, match="header"):
         crossings.read_values(path)
 
 

@@ -147,28 +147,14 @@ def test_worst_point_without_values_or_bar_raises():
         plots.worst_point(VALUES, "undershoot")
 
 
+# the reader itself is tested in test_values.py; here only that its errors become the plots'
+
 def test_read_values(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nphase_margin_noload,ff_hot iload=0,59.4823,deg,schematic\n")
     assert plots.read_values(path) == [("phase_margin_noload", "ff_hot iload=0", 59.4823)]
-
-
-@pytest.mark.parametrize("text, message", [
-    ("phase_margin,ff_hot iload=0,59.4,deg,schematic\n", "header"),
-    ("row,where,value,unit,netlist\nphase_margin,ff_hot iload=0,n/a,deg,schematic\n", "not a number"),
-    ("row,where,value,unit,netlist\nphase_margin,,59.4,deg,schematic\n", "not a row, a place and a value"),
-    ("row,where,value,unit,netlist\nphase_margin,ff_hot iload=0,nan,deg,schematic\n", "not finite"),
-])
-def test_garbled_values_raise(tmp_path, text, message):
-    path = tmp_path / "values.csv"
-    path.write_text(text)
-    with pytest.raises(plots.PlotError, match=message):
-        plots.read_values(path)
-
-
-def test_missing_values_raise(tmp_path):
     with pytest.raises(plots.PlotError, match="no "):
-        plots.read_values(tmp_path / "values.csv")
+        plots.read_values(tmp_path / "missing.csv")
 
 
 def test_split_where():
