@@ -34,8 +34,9 @@ bandgap, qr_bgr, drives its output current IBG, PTAT plus CTAT, into the rppd
 trim string of qr_trim, so that VTAP = (R2(code) / R1) (VEB + (R1 / R0) UT
 ln 8); all three resistors are rppd, and their common temperature
 coefficient cancels. The bandgap's amplifier has PMOS inputs at 3/5 of each
-split R1 and a second stage whose output is referred to VDD, for about
-120 dB of loop gain, which keeps VTAP's supply rejection above 60 dB at DC.
+split R1 and a second stage whose output is referred to VDD. In the CI run
+at 0c43e3c (schematic) its loop gain reads 114 to 123 dB over the corners
+(``tdc_db`` of bgrloop) and VTAP's supply rejection at DC 61.6 to 68.4 dB.
 Its start-up compares node A with a replica junction and injects into node A
 until the PNPs conduct. qr_refbuf buffers VTAP and low-passes it at 10 kHz,
 and qr_refsel passes either the VREF pin (REFSEL low) or the trimmed
@@ -44,8 +45,9 @@ whenever EN is high, in either REFSEL state. qr_rx, for now, is qr_ref with
 qr_ldo; the second output, the power modes and the serial control port are
 not built yet.
 
-The trim code T5..T0 (code 32 in the middle) moves VTAP in steps of about
-0.14 % over about +-4.5 %. Each die is trimmed once, at 27 C and 1.8 V with
+The trim code T5..T0 (code 32 in the middle) moves VTAP in steps of
+0.14 % over about +-4.5 % by design (qr_trim's segments); the trim curve below
+shows the same on OUT. Each die is trimmed once, at 27 C and 1.8 V with
 3 mA on OUT, to the code whose OUT is nearest 1.200 V, which removes the
 bandgap's error, the first stage's offset and the divider's error together.
 The ``trim`` bench does this for each mismatch sample at each corner on one
@@ -82,7 +84,7 @@ qr_ldo has VDD, VSS, VREF and OUT; qr_rx adds EN, REFSEL and T0..T5.
    * - EN
      - input, qr_ref and qr_rx
      - VDD level; high runs the bandgap and its buffer, low turns them off
-       (below 0.1 uA)
+       (the row allows 0.1 uA)
    * - REFSEL
      - input, qr_ref and qr_rx
      - VDD level; low takes the VREF pin, high the trimmed reference

@@ -199,7 +199,8 @@ These checks are not run, or these targets are missed:
 
 The control nets EN, REFSEL and T0..T5 are at VDD levels; the benches drive
 them through 1 kOhm. With EN low the bandgap, its start-up and the buffer are
-off, and the reference draws below 0.1 uA (`bgr_off_current`).
+off, and the reference draws at most 0.0018 uA (`bgr_off_current`, CI run at
+0c43e3c, schematic).
 
 Trim: each die is trimmed once, at 27 C and 1.8 V with 3 mA on OUT, to the
 code whose OUT is nearest 1.200 V; the trim thus removes the bandgap's error,
