@@ -5,7 +5,8 @@ vref refs 0 pwl(0 0 10u 1.0)
 rref refs ref 10k
 vfb fbs 0 pwl(0 0 10u 1.0)
 rfb fbs fb 1.16k
-xcore vdd 0 ref fb gate qr_core
+ren vdd en 1k
+xcore vdd 0 en ref fb gate qr_core
 
 * pass device of qr_pass, drain held at the output
 xpass out gate vdd vdd sg13_hv_pmos w=2000u l=0.45u ng=100

@@ -4,7 +4,8 @@ quietrail dc: output at 3 mA, over line and load
 vdd vdd 0 {vdd}
 vref vr 0 1.0
 rsrc vr vref 10k
-xdut vdd 0 vref out qr_ldo
+ren vdd en 1k
+xdut vdd 0 vref en out qr_ldo
 
 * sink that cannot pull below ground, 1 V on iset is 1 A
 vload iset 0 3m

@@ -4,7 +4,8 @@ quietrail loadstep: 0.3 to 3 mA in 1 us
 vdd vdd 0 {vdd}
 vref vr 0 1.0
 rsrc vr vref 10k
-xdut vdd 0 vref out qr_ldo
+ren vdd en 1k
+xdut vdd 0 vref en out qr_ldo
 
 * sink that cannot pull below ground, 1 V on iset is 1 A
 vload iset 0 pwl(0 0.3m 20u 0.3m 21u 3m 60u 3m 61u 0.3m)

@@ -5,7 +5,8 @@ quietrail loop: loop gain of qr_ldo_open, probe between FBO and FBI
 vdd vdd 0 {vdd}
 vref vr 0 1.0
 rsrc vr vref 10k
-xdut vdd 0 vref out fbo fbi qr_ldo_open
+ren vdd en 1k
+xdut vdd 0 vref en out fbo fbi qr_ldo_open
 
 * sink that cannot pull below ground, 1 V on iset is 1 A
 vload iset 0 {iload}

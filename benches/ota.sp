@@ -5,7 +5,8 @@ vref refs 0 1.0
 rref refs ref 10k
 vfb fbs 0 1.0
 rfb fbs fb 1.1k
-xcore vdd 0 ref fb gate qr_core
+ren vdd en 1k
+xcore vdd 0 en ref fb gate qr_core
 xpass vdd gate out qr_pass
 vout out 0 1.2
 

@@ -4,7 +4,8 @@ quietrail startup: 10 us supply ramp from 0 V, no load
 vdd vdd 0 pwl(0 0 10u {vdd})
 vref vr 0 pwl(0 0 10u 1.0)
 rsrc vr vref 10k
-xdut vdd 0 vref out qr_ldo
+ren vdd en 1k
+xdut vdd 0 vref en out qr_ldo
 cl out 0 100p
 
 * junction temperature in kelvin, for v(rs) per kelvin

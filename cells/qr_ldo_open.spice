@@ -1,9 +1,14 @@
-.subckt qr_ldo_open VDD VSS VREF OUT FBO FBI
+.subckt qr_ldo_open VDD VSS VREF EN OUT FBO FBI
 xrcf VREF REFF VSS qr_rcf
-xcore VDD VSS REFF FBI GATE qr_core
+xcore VDD VSS EN REFF FBI GATE qr_core
 xpass VDD GATE OUT qr_pass
 xmiller OUT GATE VSS qr_miller
 xfb OUT FBO VSS qr_fb
+
+* power-down: OUT pulled to VSS with EN low, so an unpowered load sits at 0 V
+xeni enb EN VDD VDD sg13_hv_pmos w=1u l=0.45u
+xenn enb EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xpdo OUT enb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * estimated wire loads between blocks, the core's own wiring is extracted
 xwgate GATE VSS cparasitic c=40f     ; route to the pass device and its 100 gate fingers

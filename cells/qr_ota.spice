@@ -1,4 +1,4 @@
-.subckt qr_ota VDD VSS REF FB GATE NB TAIL
+.subckt qr_ota VDD VSS EN REF FB GATE NB TAIL
 
 * input pair, FB on the diode side so GATE rises with FB
 xm1 dfb FB TAIL VSS sg13_hv_nmos w=96u l=2u ng=8    ; gm/id 18.3 at 10 uA, w*l 192 um2 for offset
@@ -13,5 +13,8 @@ xm5 TAIL NB VSS VSS sg13_hv_nmos w=60u l=6u ng=6
 xm6 TAIL NB VSS VSS sg13_hv_nmos w=60u l=6u ng=6
 xm7 TAIL NB VSS VSS sg13_hv_nmos w=60u l=6u ng=6
 xm8 TAIL NB VSS VSS sg13_hv_nmos w=60u l=6u ng=6
+
+* gate held at VDD with EN low, so the pass device is off
+xoff GATE EN VDD VDD sg13_hv_pmos w=2u l=0.45u
 
 .ends

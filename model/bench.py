@@ -72,13 +72,15 @@ TRANSISTORS = """\
 vdd vdd 0 {vdd} ac 1
 vref vr 0 1.0 ac 0
 rsrc vr vref 10k
-xdut vdd 0 vref out qr_ldo
+ren vdd en 1k
+xdut vdd 0 vref en out qr_ldo
 {load}
 * a second copy with its loop opened for the middlebrook probe
 vdd2 vdd2 0 {vdd}
 vref2 vr2 0 1.0
 rsrc2 vr2 vref2 10k
-xopen vdd2 0 vref2 out2 fbo fbi qr_ldo_open
+ren2 vdd2 en2 1k
+xopen vdd2 0 vref2 en2 out2 fbo fbi qr_ldo_open
 vprobe fbi fbo dc 0 ac 0
 iprobe 0 fbo dc 0 ac 0
 {load2}

@@ -297,7 +297,8 @@ vdd vdd 0 {vdd} ac 0
 vref ref 0 {vref} ac 0
 vfb fb 0 {vref} ac 0
 vg gate 0 {gate} ac 0
-xcore vdd 0 ref fb gate qr_core
+ren vdd en 1k
+xcore vdd 0 en ref fb gate qr_core
 
 * a failed op falls back to a transient that starts the bias
 .control
@@ -363,7 +364,8 @@ vref ref 0 {vref}
 vfb fb 0 {vref} ac 1
 vg gatec 0 {gate}
 lchoke gatec gate {choke}
-xcore vdd 0 ref fb gate qr_core
+ren vdd en 1k
+xcore vdd 0 en ref fb gate qr_core
 
 .control
 optran 1 1 1 1u 200u 0

@@ -110,7 +110,8 @@ def transistor_deck(corner, files, load_file, stop_ns, data):
     return "\n".join(lines + [
         "",
         supplies(),
-        "xdut vdd 0 vref out qr_ldo",
+        "ren vdd en 1k",
+        "xdut vdd 0 vref en out qr_ldo",
         "",
         sink(load_file),
         "",
