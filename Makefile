@@ -2,7 +2,7 @@ SYSTEM_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/quietrail.toml
-BENCHES := dc noise psrr loop startup loadstep ota model bgrloop bgrstart bgrpsrr trim rxnoise rxpsrr
+BENCHES := dc noise psrr loop startup loadstep ota model bgrloop bgrstart bgrpsrr bgrmin trim rxnoise rxpsrr la laloop rxstart rxstep rxmodes
 B ?= dc
 C ?= tt
 

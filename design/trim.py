@@ -25,13 +25,14 @@ LOAD = 3e-3
 # both, so the ends and the middle suffice
 SUPPLIES = (1.7, 1.8, 1.9)
 LOADS = (50e-6, 1.525e-3, 3e-3)
+LOADS_LA = (50e-6, 3.025e-3, 6e-3)
 
 # box method for the reference's temperature coefficient
 TEMP_RANGE = (-40, 105)
 TEMP_STEP = 5
 
 FIGURES = ("vout_untrimmed_v", "code", "vout_trim_v", "vout_v", "vtap_v", "vout_min_v", "vout_max_v",
-           "vtap_max_v", "vtap_min_v", "vtap_mean_v")
+           "vout_la_v", "vout_la_min_v", "vout_la_max_v", "vtap_max_v", "vtap_min_v", "vtap_mean_v")
 
 # Every separate operating point of the bandgap needs gmin stepping (about 3 s), while
 # a dc sweep continues from its last point. The code and the line and load grid are
@@ -42,9 +43,11 @@ DECK = """\
 .include "{header}"
 {netlist}.include "{cells}"
 
-* grid point k: supply {supplies} by k / {loads_count}, load {loads} by k mod {loads_count}
+* grid point k: supply {supplies} by k / {loads_count}, loads {loads} and {loads_la} by k mod {loads_count}
 vgrid grid 0 {trim_point}
-bvdd vdd 0 v={supply_low} + {supply_step}*floor((v(grid) + 0.5)/{loads_count})
+bvdd vpin 0 v={supply_low} + {supply_step}*floor((v(grid) + 0.5)/{loads_count})
+rpin vpin vdd 0.5
+cpin vdd 0 1n
 vref vr 0 1.0
 rsrc vr vref 10k
 
@@ -52,15 +55,20 @@ rsrc vr vref 10k
 vcode code 0 {middle}
 {pins}ben ens 0 v=v(vdd)
 ren ens en 1k
+renla ens enla 1k
 bsel sels 0 v=v(vdd)
 rsel sels refsel 1k
 
-xdut vdd 0 vref en refsel {taps} out qr_rx
+xdut vdd 0 vref en enla refsel {taps} out outla qr_rx
 
-* sink that cannot pull below ground, 1 V on iset is 1 A
-biset iset 0 v={load_low} + {load_step}*(v(grid) - {loads_count}*floor((v(grid) + 0.5)/{loads_count}))
+* sinks that cannot pull below ground, 1 V on iset is 1 A
+bstep step 0 v=v(grid) - {loads_count}*floor((v(grid) + 0.5)/{loads_count})
+biset iset 0 v={load_low} + {load_step}*v(step)
 bload out 0 i=v(iset)*tanh(v(out)/0.1)
 cl out 0 100p
+bisetla isetla 0 v={load_la_low} + {load_la_step}*v(step)
+bloadla outla 0 i=v(isetla)*tanh(v(outla)/0.1)
+cla outla 0 200p
 {nodeset}
 .control
 option temp={trim_temp}
@@ -92,10 +100,16 @@ let vout = v(out)[{corner_point}]
 let vtap = v({vtap})[{corner_point}]
 let outmin = vecmin(v(out))
 let outmax = vecmax(v(out))
+let voutla = v(outla)[{corner_point}]
+let lamin = vecmin(v(outla))
+let lamax = vecmax(v(outla))
 echo "vout_v = $&vout"
 echo "vtap_v = $&vtap"
 echo "vout_min_v = $&outmin"
 echo "vout_max_v = $&outmax"
+echo "vout_la_v = $&voutla"
+echo "vout_la_min_v = $&lamin"
+echo "vout_la_max_v = $&lamax"
 
 * reference over temperature at the trim supply and load
 alter vgrid dc = {trim_point}
@@ -117,6 +131,9 @@ PIN = "bt{index} t{index}s 0 v=v(vdd)*(floor((v(code) + 0.5)/{weight}) - 2*floor
       "rt{index} t{index}s t{index} 1k\n"
 
 
+NODESET = ".nodeset v(xdut.xtia.xopen.reff)=1.0 v(out)=1.2 v(xdut.xla.xopen.reff)=1.0 v(outla)=1.2\n"
+
+
 class TrimError(Exception):
     pass
 
@@ -135,10 +152,12 @@ def deck(where, cells, netlist=None, vtap="xdut.xref.vtap", nodeset=None):
         netlist=f'.include "{netlist}"\n' if netlist else "", trim_temp=TRIM_TEMP,
         pins="".join(PIN.format(index=index, weight=1 << index, double=2 << index) for index in range(BITS)),
         taps=" ".join(f"t{index}" for index in range(BITS)), middle=MIDDLE, top=TOP, target=TARGET,
-        nodeset=nodeset if nodeset is not None else ".nodeset v(xdut.xtia.xopen.reff)=1.0 v(out)=1.2\n",
+        nodeset=nodeset if nodeset is not None else NODESET,
         supplies=" ".join(map(str, SUPPLIES)), loads=" ".join(f"{load:g}" for load in LOADS),
+        loads_la=" ".join(f"{load:g}" for load in LOADS_LA),
         loads_count=len(LOADS), supply_low=SUPPLIES[0], supply_step=SUPPLIES[1] - SUPPLIES[0],
-        load_low=LOADS[0], load_step=LOADS[1] - LOADS[0], grid_top=len(SUPPLIES) * len(LOADS) - 1,
+        load_low=LOADS[0], load_step=LOADS[1] - LOADS[0], load_la_low=LOADS_LA[0],
+        load_la_step=LOADS_LA[1] - LOADS_LA[0], grid_top=len(SUPPLIES) * len(LOADS) - 1,
         trim_point=grid_point(TRIM_SUPPLY, LOAD), corner_point=grid_point(where["vdd"], LOAD), vtap=vtap,
         temp_low=TEMP_RANGE[0], temp_high=TEMP_RANGE[1], temp_step=TEMP_STEP)
 
@@ -165,12 +184,15 @@ def figures(printed, curve=None):
     mean = printed["vtap_mean_v"]
     if not 0 < printed["vtap_min_v"] <= mean <= printed["vtap_max_v"]:
         raise TrimError("the temperature sweep of VTAP is not ordered min <= mean <= max")
-    if not printed["vout_min_v"] <= printed["vout_v"] <= printed["vout_max_v"]:
-        raise TrimError("the output at the corner lies outside its own line and load extremes")
+    for name in ("vout", "vout_la"):
+        if not printed[f"{name}_min_v"] <= printed[f"{name}_v"] <= printed[f"{name}_max_v"]:
+            raise TrimError(f"{name} at the corner lies outside its own line and load extremes")
     span = TEMP_RANGE[1] - TEMP_RANGE[0]
     coefficient = (printed["vtap_max_v"] - printed["vtap_min_v"]) / (mean * span) * 1e6
     return [("vout_v", printed["vout_v"]), ("vout_min_v", printed["vout_min_v"]),
-            ("vout_max_v", printed["vout_max_v"]), ("vout_untrimmed_v", printed["vout_untrimmed_v"]),
+            ("vout_max_v", printed["vout_max_v"]), ("vout_la_v", printed["vout_la_v"]),
+            ("vout_la_min_v", printed["vout_la_min_v"]), ("vout_la_max_v", printed["vout_la_max_v"]),
+            ("vout_untrimmed_v", printed["vout_untrimmed_v"]),
             ("vout_trim_v", printed["vout_trim_v"]), ("code", code), ("code_margin", min(code, TOP - code)),
             ("vtap_v", printed["vtap_v"]), ("vtap_tc_ppm_k", coefficient)]
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Generates the datasheet's curves in doc/ (psrr.png, noise.png, loop.png, loadstep.png,
-startup.png and trim.png) from the benches' wrdata files. The loop, load-step and start-up curves
+startup.png, trim.png, vtap.png, lastep.png and wake.png) from the benches' wrdata files. The loop, load-step and start-up curves
 are drawn at tt and at the corner where their rows come nearest the limit in the same run."""
 import argparse
 import dataclasses
@@ -42,7 +42,17 @@ SPANS = {
     "loop": (100.0, 1e9),
     "loadstep": (0.0, 100e-6),
     "startup": (0.0, 1e-3),
+    "rxstep": (0.0, 100e-6),
+    "rxmodes": (0.0, 1.4e-3),
 }
+
+# the trim curves show one corner of each process, since the cold and hot corners of a
+# process are trimmed at the same 27 C and swept over the same temperatures
+PROCESS_CORNERS = ("tt", "ss_cold", "ff_cold")
+VTAP_SAMPLES = 30
+
+# mode changes of benches/rxmodes.sp
+ENLA_RISE, ENLA_FALL = 30e-6, 130e-6
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER.pattern})\s*$")
@@ -718,10 +728,11 @@ def trim_curves(folder, where):
 
 
 def plot_trim(context):
-    out = signoff_sim(context, "trim", context.corners, "trim_corners", samples=0)
+    corners = [corner for corner in PROCESS_CORNERS if corner in context.corners]
+    out = signoff_sim(context, "trim", corners, "trim_corners", samples=0)
     check_extracted(out)
     cases = []
-    for corner in context.corners:
+    for corner in corners:
         folder = out / "spec" / "trim" / corner
         if not folder.is_dir():
             raise PlotError(f"no run folder {folder}")
@@ -747,13 +758,110 @@ def plot_trim(context):
     temp_axes.set_title("Trimmed VTAP, 1.8 V, box coefficient")
     temp_axes.legend(loc="lower center")
     finish(plt, figure, DOC / "trim.png",
-           f"extracted qr_core, reference blocks from their schematics, {' / '.join(context.corners)} "
-           f"without mismatch, each trimmed at 27 C and 1.8 V, "
-           f"{context.origin}")
+           f"extracted qr_core, reference blocks from their schematics, one corner of each process "
+           f"({' / '.join(corners)}) without mismatch, each trimmed at 27 C and 1.8 V, {context.origin}")
+
+
+def plot_vtap(context):
+    out = signoff_sim(context, "trim", ["tt"], "trim_samples", samples=VTAP_SAMPLES)
+    check_extracted(out)
+    folders = sorted((out / "spec" / "trim").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    if len(folders) != VTAP_SAMPLES:
+        raise PlotError(f"{len(folders)} sample folders of the trim bench at tt, expected {VTAP_SAMPLES}")
+    cases = [trim_curves(folder, f"trim at tt, {folder.name}") for folder in folders]
+    coefficients = np.array([case[3] for case in cases])
+
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=SIZE)
+    for codes, temps, code, tc in cases:
+        axes.plot(temps["scale"], temps["vtap"] * 1e3, color="tab:blue", linewidth=0.7, alpha=0.6)
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("VTAP (mV)")
+    axes.set_title(f"Trimmed VTAP of {len(cases)} mismatch samples at tt, 1.8 V: box coefficient "
+                   f"{coefficients.min():.1f} to {coefficients.max():.1f} ppm/K, "
+                   f"mean {coefficients.mean():.1f}, sigma {coefficients.std(ddof=1):.1f}")
+    finish(plt, figure, DOC / "vtap.png",
+           f"extracted qr_core, reference blocks from their schematics, tt with {len(cases)} mismatch samples, "
+           f"each trimmed at 27 C and 1.8 V, {context.origin}")
+
+
+def plot_lastep(context, span=10e-6):
+    runs = sweep(context, "rxstep")
+    maximum = bar(context.rows, "la_undershoot", "max")
+    deviation = bar(context.rows, "rx_isolation", "max")
+    worst, _ = runs.worst("la_undershoot", high=maximum)
+
+    cases = []
+    for where in dict.fromkeys(["tt", worst]):
+        run = runs.run(where)
+        curve = run.curve(["outla", "out", "vdd"])
+        times = curve["scale"]
+        undershoot, change = need(run.figures, ["undershoot_la_mv", "out_deviation_mv"], f"rxstep at {where}")
+        light = average(times, curve["outla"], *LIGHT)
+        rest = average(times, curve["out"], *LIGHT)
+        cases.append((run, times, (curve["outla"] - light) * 1e3, (curve["out"] - rest) * 1e3, undershoot, change))
+
+    plt = pyplot()
+    figure, (la_axes, out_axes) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for run, times, la, out, undershoot, change in cases:
+        shown = (times >= STEP[0] - 0.2 * span) & (times <= STEP[0] + 0.8 * span)
+        colour = COLOURS.get(run.corner, "0.3")
+        la_axes.plot(times[shown] * 1e6, la[shown], color=colour,
+                     label=f"{run.corner}: undershoot {undershoot:.1f} mV")
+        out_axes.plot(times[shown] * 1e6, out[shown] * 1e3, color=colour,
+                      label=f"{run.corner}: peak {change * 1e3:.0f} uV")
+    la_axes.axhline(-maximum, color=LIMIT_COLOUR, linestyle="--", linewidth=0.8)
+    la_axes.set_ylabel("OUTLA change (mV)")
+    la_axes.set_title("OUTLA, 0.6 to 6 mA in 1 us", fontsize=8)
+    la_axes.legend(loc="lower right")
+    for level in (-deviation, deviation):
+        out_axes.axhline(level * 1e3, color=LIMIT_COLOUR, linestyle="--", linewidth=0.8)
+    out_axes.set_ylabel("OUT change (uV)")
+    out_axes.set_title("OUT at 3 mA on the same supply pin (0.5 Ohm, 1 nF)", fontsize=8)
+    out_axes.set_xlabel("time (us)")
+    out_axes.legend(loc="lower right")
+    finish(plt, figure, DOC / "lastep.png",
+           footnote([case[0] for case in cases], context.origin,
+                    f"; worst of {len(context.corners)} corners: {worst}"))
+
+
+def plot_wake(context):
+    runs = sweep(context, "rxmodes")
+    limit = bar(context.rows, "la_wake", "max")
+    worst, _ = runs.worst("la_wake", high=limit)
+
+    plt = pyplot()
+    figure, (wake_axes, sleep_axes) = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for where in dict.fromkeys(["tt", worst]):
+        run = runs.run(where)
+        curve = run.curve(["out", "outla"])
+        times = curve["scale"]
+        wake, discharge = need(run.figures, ["wake_la_us", "discharge_la_us"], f"rxmodes at {where}")
+        colour = COLOURS.get(run.corner, "0.3")
+        for axes, start, figure_text in ((wake_axes, ENLA_RISE, f"in band after {wake:.1f} us"),
+                                        (sleep_axes, ENLA_FALL, f"below 50 mV after {discharge:.1f} us")):
+            shown = (times >= start - 10e-6) & (times <= start + 100e-6)
+            axes.plot((times[shown] - start) * 1e6, curve["outla"][shown], color=colour,
+                      label=f"{run.corner} OUTLA, {figure_text}")
+            axes.plot((times[shown] - start) * 1e6, curve["out"][shown], color=colour, linestyle=":",
+                      label=f"{run.corner} OUT")
+    wake_axes.axvline(limit, color=LIMIT_COLOUR, linestyle="--", linewidth=0.8)
+    for level in (1.176, 1.224):
+        wake_axes.axhline(level, color=LIMIT_COLOUR, linestyle=":", linewidth=0.6)
+    wake_axes.set_title("ENLA rising", fontsize=8)
+    sleep_axes.set_title("ENLA falling", fontsize=8)
+    wake_axes.set_ylabel("V")
+    for axes in (wake_axes, sleep_axes):
+        axes.set_xlabel("time from the edge (us)")
+        axes.legend(loc="center right", fontsize=6)
+    finish(plt, figure, DOC / "wake.png",
+           footnote([runs.run(where) for where in dict.fromkeys(["tt", worst])], context.origin,
+                    f"; slowest wake of {len(context.corners)} corners: {worst}"))
 
 
 FIGURES = {"psrr": plot_psrr, "noise": plot_noise, "loop": plot_loop, "loadstep": plot_loadstep,
-           "startup": plot_startup, "trim": plot_trim}
+           "startup": plot_startup, "trim": plot_trim, "vtap": plot_vtap, "lastep": plot_lastep,
+           "wake": plot_wake}
 
 
 @dataclasses.dataclass

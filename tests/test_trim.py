@@ -14,9 +14,9 @@ STANDIN = CASES / "trim_standin.spice"
 DROOP = 2 * trim.LOAD
 
 
-def run_standin(folder, slope, center, line=5e-3, bow=1e-6, vdd=1.7, temp=105):
+def run_standin(folder, slope, center, line=5e-3, bow=1e-6, vdd=1.7, temp=105, shift=2e-3):
     header = folder / "header.spice"
-    header.write_text(f".param slope={slope} center={center} line={line} bow={bow}\n")
+    header.write_text(f".param slope={slope} center={center} line={line} bow={bow} shift={shift}\n")
     where = {"name": "standin", "header": header, "vdd": vdd, "temp": temp, "folder": folder}
     return dict(trim.run(where, STANDIN, vtap="xdut.vtap", nodeset=""))
 
@@ -56,6 +56,21 @@ def test_line_and_load_extremes_in_both_orders(tmp_path):
     assert falling["vout_max_v"] == pytest.approx(output(44, 1.7e-3, 40.3, -5e-3, 1.7, 50e-6), abs=1e-5)
 
 
+def test_second_output_at_the_corner_and_its_extremes(tmp_path):
+    def outla(line, supply, load):
+        return output(44, 1.7e-3, 40.3, line, supply, 0) + 2e-3 - 1.0 * load
+
+    rising = run_standin(tmp_path, 1.7e-3, 40.3, line=5e-3)
+    assert rising["vout_la_v"] == pytest.approx(outla(5e-3, 1.7, 6e-3), abs=1e-5)
+    assert rising["vout_la_min_v"] == pytest.approx(outla(5e-3, 1.7, 6e-3), abs=1e-5)
+    assert rising["vout_la_max_v"] == pytest.approx(outla(5e-3, 1.9, 50e-6), abs=1e-5)
+
+    falling = run_standin(tmp_path, 1.7e-3, 40.3, line=-5e-3, shift=-3e-3)
+    assert falling["vout_la_min_v"] == pytest.approx(outla(-5e-3, 1.9, 6e-3) - 5e-3, abs=1e-5)
+    assert falling["vout_la_max_v"] == pytest.approx(outla(-5e-3, 1.7, 50e-6) - 5e-3, abs=1e-5)
+    assert falling["code"] == 44
+
+
 def test_codes_at_both_ends_of_the_range(tmp_path):
     low = run_standin(tmp_path, 1.7e-3, -10)
     assert (low["code"], low["code_margin"]) == (0, 0)
@@ -77,7 +92,8 @@ def test_box_temperature_coefficient(tmp_path):
 
 
 PRINTED = {"vout_untrimmed_v": 1.18, "code": 40, "vout_trim_v": 1.2001, "vout_v": 1.2003, "vout_min_v": 1.199,
-           "vout_max_v": 1.201, "vtap_v": 1.0, "vtap_max_v": 1.001, "vtap_min_v": 0.999, "vtap_mean_v": 1.0}
+           "vout_max_v": 1.201, "vout_la_v": 1.1995, "vout_la_min_v": 1.1985, "vout_la_max_v": 1.2008, "vtap_v": 1.0,
+           "vtap_max_v": 1.001, "vtap_min_v": 0.999, "vtap_mean_v": 1.0}
 CODES = np.arange(trim.TOP + 1)
 
 
@@ -114,7 +130,8 @@ def test_supply_outside_the_grid_raises():
 
 
 @pytest.mark.parametrize("change", [{"code": 64}, {"code": -1}, {"code": 40.5},
-                                    {"vtap_min_v": 1.002}, {"vtap_max_v": 0.998}, {"vout_v": 1.21}])
+                                    {"vtap_min_v": 1.002}, {"vtap_max_v": 0.998}, {"vout_v": 1.21},
+                                    {"vout_la_v": 1.19}])
 def test_impossible_figures_raise(change):
     with pytest.raises(trim.TrimError):
         trim.figures(PRINTED | change)
@@ -130,7 +147,8 @@ def test_missing_or_garbled_print_raises():
 
 def test_simulator_error_raises(tmp_path):
     broken = tmp_path / "broken.spice"
-    broken.write_text(".subckt qr_rx VDD VSS VREF EN REFSEL T0 T1 T2 T3 T4 T5 OUT\nbout OUT VSS v=nosuch(1)\n.ends\n")
+    broken.write_text(".subckt qr_rx VDD VSS VREF EN ENLA REFSEL T0 T1 T2 T3 T4 T5 OUT OUTLA\n"
+                      "bout OUT VSS v=nosuch(1)\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text("\n")
     where = {"name": "broken", "header": header, "vdd": 1.8, "temp": 27, "folder": tmp_path}

@@ -1,0 +1,62 @@
+quietrail rxstep: LA load 0.6 to 6 mA in 1 us, OUT at 3 mA on the same supply pin
+.include cells/qr_rx.spice
+
+* supply pin of the receiver, through its rail
+vdd vpin 0 {vdd}
+rpin vpin vdd 0.5
+cpin vdd 0 1n
+vref vr 0 1.0
+rsrc vr vref 10k
+
+* both channels on, VREF pin, code 32: pins tied through 1 kOhm
+ren vdd en 1k
+renla vdd enla 1k
+rsel refsel 0 1k
+rt0 t0 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+rt3 t3 0 1k
+rt4 t4 0 1k
+rt5 vdd t5 1k
+xdut vdd 0 vref en enla refsel t0 t1 t2 t3 t4 t5 out outla qr_rx
+
+* sinks that cannot pull below ground, 1 V on iset is 1 A
+vload iset 0 3m
+bload out 0 i=v(iset)*tanh(v(out)/0.1)
+cl out 0 100p
+vloadla isetla 0 pwl(0 0.6m 20u 0.6m 21u 6m 60u 6m 61u 0.6m)
+bloadla outla 0 i=v(isetla)*tanh(v(outla)/0.1)
+cla outla 0 200p
+
+* reference filters charged, outputs in regulation
+.nodeset v(xdut.xtia.xopen.reff)=1.0 v(out)=1.2 v(xdut.xla.xopen.reff)=1.0 v(outla)=1.2
+
+.control
+* a failed op falls back to a transient long enough to charge the reference filters
+optran 1 1 1 1u 2m 0
+
+save v(out) v(outla) v(vdd)
+tran 10n 100u
+* the curves for doc/plots.py, in this run's folder
+wrdata rxstep.dat v(outla) v(out) v(vdd)
+meas tran vlight avg v(outla) from=15u to=20u
+meas tran vdip min v(outla) from=20u to=60u
+meas tran vpeak max v(outla) from=60u to=100u
+meas tran vheavy avg v(outla) from=55u to=60u
+meas tran vout_rest avg v(out) from=15u to=20u
+meas tran vout_low min v(out) from=20u to=100u
+meas tran vout_high max v(out) from=20u to=100u
+meas tran vdd_low min v(vdd) from=20u to=100u
+meas tran vdd_rest avg v(vdd) from=15u to=20u
+let under = (vlight - vdip)*1000
+let over = (vpeak - vheavy)*1000
+let below = vout_rest - vout_low
+let above = vout_high - vout_rest
+let outdev = (below + above + abs(below - above))/2*1000
+let dip = (vdd_rest - vdd_low)*1000
+echo "undershoot_la_mv = $&under"
+echo "overshoot_la_mv = $&over"
+echo "out_deviation_mv = $&outdev"
+echo "vdd_dip_mv = $&dip"
+.endc
+.end
