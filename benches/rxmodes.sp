@@ -8,14 +8,15 @@ cpin vdd 0 1n
 vref vr 0 1.0
 rsrc vr vref 10k
 
-* TIA only, then LA on at 30 us and off at 130 us, everything off at 250 us, on again at 400 us
+* TIA only, then LA on at 30 us and off at 130 us, everything off at 250 us (ENLA
+* high again at 300 us), both on again at 400 us
 ven ens 0 pwl(0 {vdd} 250u {vdd} 250.01u 0 400u 0 400.01u {vdd})
 ren ens en 1k
-venla enlas 0 pwl(0 0 30u 0 30.01u {vdd} 130u {vdd} 130.01u 0)
+venla enlas 0 pwl(0 0 30u 0 30.01u {vdd} 130u {vdd} 130.01u 0 300u 0 300.01u {vdd})
 renla enlas enla 1k
 
-* VREF pin, code 32
-rsel refsel 0 1k
+* internal reference at code 32
+rsel vdd refsel 1k
 rt0 t0 0 1k
 rt1 t1 0 1k
 rt2 t2 0 1k

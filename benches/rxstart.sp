@@ -35,6 +35,14 @@ meas tran peak_fast max v(out)
 meas tran peakla_fast max v(outla)
 meas tran rs_end find v(xdut.xtia.xopen.xcore.rs) at=1m
 meas tran rsla_end find v(xdut.xla.xopen.xcore.rs) at=1m
+let rsmv = rs_end*1000
+let rslamv = rsla_end*1000
+echo "vout_v = $&vout_end"
+echo "vout_la_v = $&voutla_end"
+echo "peak_fast_v = $&peak_fast"
+echo "peak_la_fast_v = $&peakla_fast"
+echo "vrs_mv = $&rsmv"
+echo "vrs_la_mv = $&rslamv"
 
 * slow ramp: the first stage regulates only from about 1.3 V, so until the hold
 * releases OUT would follow the supply
@@ -46,18 +54,9 @@ meas tran peak_slow max v(out)
 meas tran peakla_slow max v(outla)
 meas tran vout_slow find v(out) at=1.6m
 meas tran voutla_slow find v(outla) at=1.6m
-
-let rsmv = rs_end*1000
-let rslamv = rsla_end*1000
-echo "vout_v = $&vout_end"
-echo "vout_la_v = $&voutla_end"
-echo "peak_fast_v = $&peak_fast"
-echo "peak_la_fast_v = $&peakla_fast"
 echo "peak_slow_v = $&peak_slow"
 echo "peak_la_slow_v = $&peakla_slow"
 echo "vout_slow_v = $&vout_slow"
 echo "vout_la_slow_v = $&voutla_slow"
-echo "vrs_mv = $&rsmv"
-echo "vrs_la_mv = $&rslamv"
 .endc
 .end

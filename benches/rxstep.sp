@@ -8,10 +8,10 @@ cpin vdd 0 1n
 vref vr 0 1.0
 rsrc vr vref 10k
 
-* both channels on, VREF pin, code 32: pins tied through 1 kOhm
+* both channels on, internal reference at code 32: pins tied through 1 kOhm
 ren vdd en 1k
 renla vdd enla 1k
-rsel refsel 0 1k
+rsel vdd refsel 1k
 rt0 t0 0 1k
 rt1 t1 0 1k
 rt2 t2 0 1k
@@ -36,7 +36,7 @@ cla outla 0 200p
 optran 1 1 1 1u 2m 0
 
 save v(out) v(outla) v(vdd)
-tran 10n 100u
+tran 20n 100u
 * the curves for doc/plots.py, in this run's folder
 wrdata rxstep.dat v(outla) v(out) v(vdd)
 meas tran vlight avg v(outla) from=15u to=20u

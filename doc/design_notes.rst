@@ -102,7 +102,9 @@ Core area of the first floorplan
    on both floorplans. The first floorplan's figures were recorded with
    11b2369. The present size is the layout's box in the run of
    ``signoff run signoff/quietrail_core.toml`` at 13e4232, which passed DRC
-   and LVS.
+   and LVS. That box left a fifth of its area empty beside the 305 um unit
+   array. The unit array is now four rows with the diode unit central, and
+   the core is 187.7 um by 113.6 um (21,317 um2, layout at 60b09a1).
 
 Dummies beside drains and rs
    Shared tail sources in the ABBA rows leave a drain (dfb or GATE) at each
@@ -111,7 +113,11 @@ Dummies beside drains and rs
    one of these diffusions would keep one terminal off its rail, and LVS
    would count it as a device. Every dummy is a separate island 1 um from
    its row, with all its terminals on VSS (NMOS) or VDD (PMOS). Layout at
-   13e4232.
+   13e4232. A single PMOS mirror row then gave both end fingers, whose
+   diffusion edge is 0.35 um from the gate, to the diode side. The mirrors
+   are now two rows, ABBA over BAAB for the first stage and AB over BA for
+   the bias, so matched devices hold end and inner fingers equally
+   (``tests/test_layout_rows.py``, layout at 60b09a1).
 
 GATE wire load counted twice
    The schematic's 60 fF estimate on GATE covered the pair drain, the mirror
@@ -120,6 +126,33 @@ GATE wire load counted twice
    40 fF for the route to the pass device and its 100 gate fingers. The
    GATE wiring of the core is 34 fF to other nets, summed from the netlist
    extracted at 13e4232.
+
+Tie strips against the ring's contact columns
+   The first build of the four-row unit array (the floorplan that brings the
+   core to 21,317 um2) failed DRC on CntB.a, CntB.b2, Cnt.b and M1.c1. Each
+   new substrate-tie strip ran its row of contacts through the ring's side
+   columns, and the two merged into contact bars. The strips' contacts now
+   stop at the ring's inner edges. DRC clean at 60b09a1.
+
+Middle rows of the unit array out of LU.b reach
+   With four rows of 60/6 units, the N+ of the two middle rows would lie more
+   than 20 um from the ring. A tie strip above the first row and below the
+   fourth brings the worst distance that ``layout/rules.py`` measures to
+   15.03 um. Layout at 60b09a1.
+
+GATE wiring of the redrawn core
+   In the first extraction of the redrawn core GATE carried 70 fF to other
+   nets (34 fF before), because the enable's GATE clamp sat at the far end of
+   the lower mirror row and the dfb and GATE tracks ran side by side along
+   it. The enable switches now sit beside the mirror, and a VDD track runs
+   between dfb and GATE, which gives 61 fF. The rest comes from the second
+   mirror row and the 0.7 um channel pitch, and is under 1 % of the pass
+   device's gate. Netlist extracted at 60b09a1.
+
+Layout plot without nets
+   KLayout's netlist extraction in ``layout/plot.py`` returned every finger
+   without a net until each layer was connected to itself as well as to the
+   next layer. Layout at 60b09a1.
 
 Error budget
 ------------
@@ -256,6 +289,44 @@ A code search by separate operating points
    before any line or load point. The trim bench now sweeps the code source
    in one dc sweep, which continues from its last point, and keeps the
    nearest of all 64 codes; the line and load grid is swept the same way.
+
+Second output and power modes
+-----------------------------
+
+Supply-good trip rising with heat
+   The first detector of qr_pgood tripped at 1.48 V at ff_cold and 1.71 V at
+   ff_hot, above the minimum supply. Its rhigh pull-down draws about 40 %
+   more current hot, and the detector PMOS sat just above its
+   zero-temperature point, so its source-gate voltage rose with that
+   current. At 0.75/20 the PMOS sits just below that point, where its
+   source-gate voltage falls with heat and cancels the rise: the rising trip
+   spans 1.48 to 1.55 V over the corners (pgood testbench, schematic, before
+   the first commit of the cell).
+
+Hold switch on GATE against the operating point
+   A PMOS that held GATE at VDD while the supply was low made the TIA loop
+   testbench fall back to its transient operating point at tt and ff_hot,
+   and the operating point of qr_rx failed outright. Gmin stepping drags the
+   switch's gate low, so it turns on partway through the stepping. The
+   switch was removed: with REFF held at VSS the first stage lifts GATE by
+   itself, and on 10 us and 1 ms ramps with the reference already present
+   neither output rose above its final value (1.2027 V at most, ff_hot,
+   schematic). The hysteresis moved from the divider to a small current onto
+   the detector node, and the cell starts its operating point from the good
+   state with a .nodeset. Schematic, before the first commit of the cell.
+
+Operating point of qr_rx on the VREF pin
+   With REFSEL low, the operating point of the whole qr_rx failed at ss_hot
+   and ff_hot: gmin and source stepping failed, and the 2 ms transient
+   fallback either stalled in a bandgap PNP or took about 5 minutes. The same
+   deck with REFSEL high converges at once, and so do the two channels
+   without qr_ref. With REFSEL low the selector only passes the VREF pin
+   through a transmission gate into the 7.1 MOhm filters, so the dc and la
+   testbenches run the two channels on one supply pin and one VREF pin
+   without qr_ref (20 s for the dc testbench at ss_hot). The LA step and the
+   mode changes run the whole qr_rx on its trimmed reference at code 32.
+   rxstart runs qr_rx on the VREF pin from 0 V, which needs no operating
+   point. Schematic runs at 60b09a1 with the extracted core.
 
 Benches
 -------

@@ -279,6 +279,40 @@ row. A row covered by reading alone says so.
        for byte. Each figure in the design notes names its commit and
        source.
      - ``tests/test_gmid.py``, reading of ``doc/design_notes.rst``.
+   * - R25
+     - medium
+     - The single-row PMOS mirrors gave both end fingers, whose diffusion
+       edge is 0.35 um from the gate, to the diode side: a length-of-diffusion
+       stress of 0.285 against 0.157 per um (first-stage mirror) and 0.343
+       against 0.164 (bias mirror). The kit's model has no such term, so no
+       testbench would show the systematic mirror error of silicon.
+     - Both mirrors are drawn in two rows, ABBA over BAAB for the first stage
+       and AB over BA for the bias, so the matched devices hold end and inner
+       fingers equally.
+     - ``tests/test_layout_rows.py`` reads the rows of the built GDS and
+       fails on the former single-row mirror, CI run at CIRUN.
+   * - R26
+     - medium
+     - A fifth of the core's box was empty (x 194 to 317 um, y 43 to 91 um),
+       because the 305 um unit array set the box.
+     - The unit array is four rows with tie strips between them, and the
+       core is 187.7 by 113.6 um.
+     - ``core_area_max`` (at most 23,000 um2): 21,317 um2, CI run at CIRUN.
+   * - R27
+     - low
+     - The pair's tail track ran the array's length between pb, which
+       follows VDD, and NB: 29 fF to pb and 24 fF to NB of its 107 fF.
+     - The tail track runs only over the tail units, with a VSS track on
+       each side.
+     - The extracted netlist of 60b09a1: 0.5 fF to pb and 18.3 fF to NB,
+       the rest from the tail units' own drain straps beside their gates.
+   * - R28
+     - low
+     - The layout plot could not show the matched rows: every finger looked
+       alike and the labels overprinted.
+     - ``layout/plot.py`` colours each finger by its device, names the
+       regions and adds insets of the pair and mirror rows.
+     - The committed ``doc/qr_core_layout.png``, read.
    * - R29
      - high
      - A bandgap start-up that releases on branch current, as qr_bias's

@@ -70,13 +70,54 @@ TITLES = {
     "la_function_tt": "OUTLA at 6 mA, typical",
     "la_function": "OUTLA at 6 mA",
     "la_phase_margin": "LA channel phase margin, 50 uA to 6 mA",
-    "rx_startup": "OUT 1 ms after a 10 us supply ramp, internal reference",
-    "rx_startup_la": "OUTLA 1 ms after a 10 us supply ramp, internal reference",
+    "rx_startup": "OUT 1 ms after a 10 us supply ramp, qr_rx on the VREF pin",
+    "rx_startup_la": "OUTLA 1 ms after a 10 us supply ramp, qr_rx on the VREF pin",
     "ctrl_failures": "Control register testbench failures",
     "ctrl_unknowns": "Control register outputs unknown after reset",
     "flow_violations": "Control logic routing, DRC and antenna violations",
     "flow_setup_slack": "Control logic setup slack, slow and fast corners",
     "flow_hold_slack": "Control logic hold slack, slow and fast corners",
+    "bgr_min_supply": "Bandgap lowest regulating supply on a 1 ms ramp (30 seeds)",
+    "bgr_final": "Bandgap VTAP at the end of the start-up run (30 seeds)",
+    "rx_noise_plan": "Output noise on the internal reference, planned share",
+    "la_phase_margin_noload": "LA channel phase margin, no load",
+    "la_ugf_floor": "LA channel loop crossover at 6 mA",
+    "laloop_op_out": "LA loop testbench operating point, OUTLA",
+    "laloop_op_bias": "LA loop testbench operating point, V(Rs) / T",
+    "la_noise": "OUTLA noise, 10 kHz to 10 MHz, 6 mA",
+    "la_psrr_dc": "OUTLA PSRR at DC, 6 mA",
+    "la_psrr_100k": "OUTLA PSRR at 100 kHz, 6 mA",
+    "la_op_out": "LA testbench operating point, OUT",
+    "la_op_bias": "LA testbench operating point, V(Rs) / T",
+    "la_accuracy_low": "Lowest OUTLA over line and load, mean - 3 sigma (30 seeds)",
+    "la_accuracy_high": "Highest OUTLA over line and load, mean + 3 sigma (30 seeds)",
+    "la_trim_accuracy_low": "Trimmed lowest OUTLA over line and load, mean - 3 sigma (30 seeds)",
+    "la_trim_accuracy_high": "Trimmed highest OUTLA over line and load, mean + 3 sigma (30 seeds)",
+    "rx_peak_fast": "Peak of OUT, 10 us supply ramp",
+    "rx_peak_la_fast": "Peak of OUTLA, 10 us supply ramp",
+    "rx_peak_slow": "Peak of OUT, 1 ms supply ramp",
+    "rx_peak_la_slow": "Peak of OUTLA, 1 ms supply ramp",
+    "rx_slow_out": "OUT 0.6 ms after a 1 ms supply ramp",
+    "rx_slow_out_la": "OUTLA 0.6 ms after a 1 ms supply ramp",
+    "la_undershoot": "OUTLA undershoot, 0.6 to 6 mA in 1 us",
+    "rx_isolation": "OUT peak deviation during the LA step",
+    "modes_iq_off": "Supply current, off (EN low)",
+    "modes_iq_tia": "Supply current, TIA only, no load",
+    "modes_iq_both": "Supply current, both outputs, no load",
+    "la_wake": "OUTLA in its band after ENLA rises",
+    "la_wake_peak": "Peak of OUTLA after ENLA rises",
+    "la_discharge": "OUTLA below 50 mV after ENLA falls",
+    "modes_out_deviation": "OUT peak deviation while ENLA changes",
+    "modes_off_out": "Highest OUT with EN low",
+    "modes_off_out_la": "Highest OUTLA with EN low",
+    "modes_restart": "OUT 1 ms after EN rises",
+    "modes_restart_la": "OUTLA 1 ms after EN rises",
+    "pgood_rise": "Supply-good rising threshold",
+    "pgood_fall": "Supply-good falling threshold",
+    "pgood_hysteresis": "Supply-good hysteresis",
+    "pgood_current": "Supply-good detector current, EN high",
+    "pgood_off_current": "Supply-good detector current, EN low",
+    "core_area_max": "Core area, floorplan bound",
 }
 
 
@@ -98,11 +139,12 @@ def rows_of(config):
 
 
 # decimals by unit
-DECIMALS = {"V": 4, "uVrms": 1, "dB": 1, "deg": 1, "MHz": 2, "uA": 1, "mV": 1, "us": 2, "ns": 3, "uV/K": 0, "": 2}
+DECIMALS = {"V": 4, "uVrms": 1, "dB": 1, "deg": 1, "MHz": 2, "uA": 1, "mV": 1, "us": 2, "ns": 3, "uV/K": 0, "nA": 3, "": 2}
 
 
 # rows read closer than their unit's default
-ROW_DECIMALS = {"model_psrr": 2, "bgr_off_current": 4, "trim_code_margin": 0}
+ROW_DECIMALS = {"model_psrr": 2, "bgr_off_current": 4, "trim_code_margin": 0, "modes_iq_off": 4, "rx_isolation": 3,
+                "modes_out_deviation": 3, "pgood_off_current": 4}
 
 
 def number(value, unit, row=""):

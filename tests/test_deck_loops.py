@@ -8,10 +8,9 @@ from conftest import ROOT
 
 PRINTED = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
-# the dc bench's grid, as its sweep steps it
+# the dc bench's grid, as its loops step it
 SUPPLIES = (1.7, 1.75, 1.8, 1.85, 1.9)
-LOADS = [50e-6 + 295e-6 * step for step in range(11)]
-LOADS_LA = [50e-6 + 595e-6 * step for step in range(11)]
+LOADS = ("50u", "345u", "640u", "935u", "1.23m", "1.525m", "1.82m", "2.115m", "2.41m", "2.705m", "3m")
 
 
 def block(deck, first, last):
@@ -39,66 +38,63 @@ def amps(text):
 
 # dc: lowest and highest output over line and load
 
-def spot(point, height, load="iset"):
-    """A narrow bump of height volts at one (supply, load step) point of the grid, nothing at the others."""
-    supply, step = point
-    return f"{height}*exp(-((v(vdd)-{supply})/0.005)**2-(v(step)-{step})**2/0.04)"
+def spot(point, height):
+    """A narrow bump of height volts at one (supply, load) point of the grid, nothing at the others."""
+    supply, load = point
+    return f"{height}*exp(-((v(vdd)-{supply})/0.005)**2-((v(iset)-{amps(load)})/30e-6)**2)"
 
 
 DC_STAND_IN = """\
-stand-in for qr_rx: both outputs known functions of supply and load
-.param vdd=1.8
-{grid}
+stand-in for the two channels: both outputs known functions of supply and load
+{supply}
+{loads}
 bout out 0 v=1.2+0.0004*(v(vdd)-1.8)-0.02*v(iset)+{low}+{high}
 rload out 0 1k
 boutla outla 0 v=1.2-0.0003*(v(vdd)-1.8)-0.01*v(isetla)+{low_la}+{high_la}
 rloadla outla 0 1k
 
 .control
-{sweep}
+{loop}
 .endc
 .end
 """
 
 
 def dc_deck(lowest, highest, lowest_la, highest_la):
-    grid = block("dc.sp", ".param first", "bisetla") + "\n" + block("dc.sp", "rpin", "cpin")
-    sweep = block("dc.sp", "dc vgrid", 'echo "vout_la_max_v')
-    return DC_STAND_IN.format(grid=grid, sweep=sweep, low=spot(lowest, -0.02), high=spot(highest, 0.012),
-                              low_la=spot(lowest_la, -0.015), high_la=spot(highest_la, 0.01))
+    supply = block("dc.sp", "vdd vpin", "cpin").replace("{vdd}", "1.8")
+    loads = block("dc.sp", "vload", "bisetla")
+    loop = block("dc.sp", "set outmin", 'echo "vout_la_max_v')
+    return DC_STAND_IN.format(supply=supply, loads=loads, loop=loop, low=spot(lowest, -0.02),
+                              high=spot(highest, 0.012), low_la=spot(lowest_la, -0.015),
+                              high_la=spot(highest_la, 0.01))
 
 
 @pytest.mark.parametrize("lowest, highest", [
-    ((1.7, 0), (1.9, 10)),
-    ((1.9, 10), (1.7, 0)),
-    ((1.8, 4), (1.75, 8)),
+    ((1.7, "50u"), (1.9, "3m")),
+    ((1.9, "3m"), (1.7, "50u")),
+    ((1.8, "1.23m"), (1.75, "2.41m")),
 ])
 def test_dc_extremes_over_line_and_load(tmp_path, lowest, highest):
     found = simulate(tmp_path, dc_deck(lowest, highest, highest, lowest))
 
     def plain(point):
-        return 1.2 + 0.0004 * (point[0] - 1.8) - 0.02 * LOADS[point[1]]
+        return 1.2 + 0.0004 * (point[0] - 1.8) - 0.02 * amps(point[1])
 
     def plain_la(point):
-        return 1.2 - 0.0003 * (point[0] - 1.8) - 0.01 * LOADS_LA[point[1]]
+        return 1.2 - 0.0003 * (point[0] - 1.8) - 0.01 * (2 * amps(point[1]) - 50e-6)
 
-    # echo prints six digits
+    # the loop keeps its extremes as strings of six digits
     assert found["vout_min_v"] == pytest.approx(plain(lowest) - 0.02, abs=1e-5)
     assert found["vout_max_v"] == pytest.approx(plain(highest) + 0.012, abs=1e-5)
     assert found["vout_la_min_v"] == pytest.approx(plain_la(highest) - 0.015, abs=1e-5)
     assert found["vout_la_max_v"] == pytest.approx(plain_la(lowest) + 0.01, abs=1e-5)
 
 
-def test_dc_grid_covers_line_and_load(tmp_path):
-    # a bump at every grid point in turn would be slow; the sweep's own vectors are read instead
-    deck = dc_deck((1.8, 0), (1.8, 0), (1.8, 0), (1.8, 0)).replace(
-        "let outmin", "wrdata grid.dat v(vdd) v(iset) v(isetla)\nlet outmin")
-    simulate(tmp_path, deck)
-    rows = [[float(value) for value in line.split()] for line in (tmp_path / "grid.dat").read_text().splitlines()]
-    points = {(round(row[1], 4), round(row[3] * 1e6), round(row[5] * 1e6)) for row in rows}
-    expected = {(supply, round(load * 1e6), round(load_la * 1e6))
-                for supply in SUPPLIES for load, load_la in zip(LOADS, LOADS_LA)}
-    assert points == expected
+def test_dc_grid_is_the_stand_in_grid():
+    loop = block("dc.sp", "set outmin", 'echo "vout_la_max_v')
+    assert re.search(r"foreach supply " + " ".join(f"{value:g}" for value in SUPPLIES) + r"\s*$", loop, re.M)
+    assert re.search(r"foreach load " + " ".join(LOADS) + r"\s*$", loop, re.M)
+    assert re.search(r"^\s*alter vdd dc = \$supply\s*$", loop, re.M)
 
 
 # psrr: worst rejection and its frequency
@@ -137,11 +133,11 @@ def test_psrr_worst_rejection_and_its_frequency(tmp_path, notch):
 
 def test_loop_missing_from_the_deck_fails():
     with pytest.raises(AssertionError, match="no lines from"):
-        block("psrr.sp", "dc vgrid", 'echo "vout_la_max_v')
+        block("psrr.sp", "set outmin", 'echo "vout_la_max_v')
 
 
 def test_stand_in_without_an_output_fails(tmp_path):
-    deck = dc_deck((1.8, 0), (1.8, 0), (1.8, 0), (1.8, 0)).replace("bout out 0", "bout other 0").replace(
+    deck = dc_deck((1.8, "3m"), (1.8, "3m"), (1.8, "3m"), (1.8, "3m")).replace("bout out 0", "bout other 0").replace(
         "rload out 0", "rload other 0")
     with pytest.raises(AssertionError):
         simulate(tmp_path, deck)
