@@ -2,7 +2,8 @@ SYSTEM_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/quietrail.toml
-BENCHES := dc noise psrr loop startup loadstep ota model bgrloop bgrstart bgrpsrr bgrmin trim rxnoise rxpsrr la laloop rxstart rxstep rxmodes
+BENCHES := dc noise psrr loop startup loadstep ota model budget bgrloop bgrstart bgrpsrr bgrmin trim rxnoise rxpsrr \
+           pgood la laloop rxstart rxstep rxmodes
 B ?= dc
 C ?= tt
 
@@ -44,9 +45,9 @@ rules: layout
 plot-layout: layout
 	$(PYTHON) layout/plot.py build/layout/qr_core.gds doc/qr_core_layout.png
 
-# every bench once at the typical corner, then the table of rows
+# every bench once at the typical corner without mismatch, side by side, then the table of rows
 characterise:
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(shell nproc) --out build/characterise
 
 check: test rules signoff
 

@@ -19,10 +19,11 @@ xfilter refin reff 0 qr_rcf
 
 .control
 save v(vdd) v(xref.vtap) v(xref.xbgr.xopen.a) v(xref.xbgr.xopen.k)
-* reltol alone: with abstol and chgtol tightened too, the pnps stop the slow ramp
-* on 'timestep too small' at ss_cold
-option reltol=1e-4
-tran 0.1u 1m 0 1u
+* trapezoidal steps of at most 0.1 us: with longer steps a few samples stop on
+* 'timestep too small' near 0.7 V, where the start-up lifts node a, and near 0.9 to
+* 1.0 V, where the supply-limited core and the buffer jump; the ramp has no edge to ring on
+option reltol=1e-4 method=trap
+tran 0.1u 1m 0 0.1u
 
 * a run cut short by the solver must fail, so the figure needs the whole ramp
 let steps = length(time)

@@ -9,6 +9,7 @@ xoffa AMP EN VDD VDD sg13_hv_pmos w=1u l=0.45u
 xoffb bp EN VDD VDD sg13_hv_pmos w=1u l=0.45u
 xoffk bc EN VDD VDD sg13_hv_pmos w=1u l=0.45u
 xoffs k EN VDD VDD sg13_hv_pmos w=1u l=0.45u
+xoffg g2 EN VDD VDD sg13_hv_pmos w=1u l=0.45u
 
 * pnp array, 3 x 3 with the single unit central
 xq1 VSS VSS a pnpMPA
@@ -78,9 +79,11 @@ xpc bp bp VDD VDD sg13_hv_pmos w=2.5u l=5u
 xrbp bp sbp VSS rhigh w=0.5u l=92u b=5
 xsw sbp EN VSS VSS sg13_hv_nmos w=2u l=1u
 
-* estimated wire loads of the amplifier output and the mirror gates
+* estimated wire loads of the amplifier output, the mirror gates and the pnp array
 xwamp AMP VSS cparasitic c=10f
 xwmg MG VSS cparasitic c=10f
+xwa a VSS cparasitic c=20f
+xwb b VSS cparasitic c=20f
 
 * compensation, 6.5 pF with 78 kOhm: the zero sits below the crossover's second pole at
 * AMP and MG, 5.4 pF with 52 kOhm left 40 deg at ss_cold and ff_cold
@@ -99,5 +102,15 @@ xref k bp VDD VDD sg13_hv_pmos w=0.5u l=100u        ; comparator reference, belo
 xli ki bp VDD VDD sg13_hv_pmos w=1u l=5u            ; injection limit
 xsi a k ki VDD sg13_hv_pmos w=1u l=1u
 xst tail k VDD VDD sg13_hv_pmos w=4u l=2u
+
+* low-supply injection: k cannot fall below node A, so at -40 C and 1.5 V xsi stays
+* under its threshold and the legs' mismatch can hold both pnps nearly off. g2 swings
+* to VSS and steers a quarter mirror unit into A until k is released
+xkn g k VSS VSS sg13_hv_nmos w=0.5u l=10u           ; weak, so k must rise near its released level
+xgp g bp VDD VDD sg13_hv_pmos w=0.5u l=20u
+xgn g2 g VSS VSS sg13_hv_nmos w=1u l=1u
+xgq g2 bp VDD VDD sg13_hv_pmos w=0.5u l=20u
+xmi ki2 MG VDD VDD sg13_hv_pmos w=3u l=6u           ; 6 % of the a leg, well above the legs' mismatch
+xsj a g2 ki2 VDD sg13_hv_pmos w=2u l=1u
 
 .ends

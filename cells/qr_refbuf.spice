@@ -25,9 +25,9 @@ xs drv nbf VSS VSS sg13_hv_nmos w=6u l=5u                ; 1.2 uA
 xcc drv cz cap_cmim w=30u l=30u                          ; 1.35 pF
 xrz cz s1 VSS rppd w=1u l=31u b=3                        ; 33 kOhm, about 1/gm of xo
 
-* 10 kHz low-pass: removes the bandgap's supply ripple and noise above its loop
+* 4.4 kHz low-pass: removes the bandgap's supply ripple and noise above its loop
 * band before REFIN, and leaves VTAP itself unfiltered
-xrf drv OUT VSS rhigh w=0.5u l=102u b=5                  ; 2 MOhm
-xcf OUT VSS cap_cmim w=73u l=73u                         ; 8 pF
+xrf drv OUT VSS rhigh w=0.5u l=153u b=5                  ; 3 MOhm, sized at ff_hot where rhigh is lowest
+xcf OUT VSS cap_cmim w=90u l=90u                         ; 12 pF, 2 MOhm with 8 pF left 56.6 uVrms at OUT
 
 .ends

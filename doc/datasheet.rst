@@ -6,8 +6,10 @@ on-chip 1.8 V rail into a quiet 1.2 V supply of up to 3 mA for the
 transimpedance amplifier of an optical-link receiver. It needs no output
 capacitor of its own: the loop is a two-stage Miller amplifier whose second
 stage is the PMOS pass device, and the load brings its own 100 pF of
-decoupling. The 1.0 V reference comes from outside through 10 kOhm and is
-filtered on chip.
+decoupling. The 1.0 V reference comes from outside through 10 kOhm, or from
+the on-chip trimmed bandgap, and is filtered on chip. qr_rx, the supply of
+the receiver's front end, adds a second 1.2 V output of up to 6 mA for the
+limiting amplifier (OUTLA, 200 pF of decoupling) and power modes.
 
 Operation
 ---------
@@ -41,9 +43,9 @@ Its start-up compares node A with a replica junction and injects into node A
 until the PNPs conduct. qr_refbuf buffers VTAP and low-passes it at 10 kHz,
 and qr_refsel passes either the VREF pin (REFSEL low) or the trimmed
 reference (REFSEL high) to the regulator's own filter. The bandgap runs
-whenever EN is high, in either REFSEL state. qr_rx, for now, is qr_ref with
-qr_ldo; the second output, the power modes and the serial control port are
-not built yet.
+whenever EN is high, in either REFSEL state. qr_rx is qr_ref with the two
+channels described below; its serial control port is not built yet, so the
+control nets are pins for now.
 
 The trim code T5..T0 (code 32 in the middle) moves VTAP in steps of
 0.14 % over about +-4.5 % by design (qr_trim's segments); the trim curve below
@@ -57,10 +59,65 @@ supply; the rows ``ref_function``, ``trim_accuracy_low`` and
 prints VTAP's temperature coefficient by the box method over -40 to 105 C at
 1.8 V (``vtap_tc_ppm_k``), which no row limits.
 
+Second output and power modes
+-----------------------------
+
+The LA channel (qr_ldo_la) repeats the TIA channel's loop for the limiting
+amplifier: its own reference filter, the same drawn qr_core, two qr_pass
+devices in parallel (3 mA each at full load), the divider qr_fb and
+qr_miller_la (12.4 pF with 3.5 kOhm). Twice the current and twice the
+decoupling leave the output pole at full load where the TIA channel has it,
+while at light load it is half as high, so Cc is larger and light load sets
+the phase margin. Both channels draw from one VDD pin, which the testbenches
+of qr_rx feed through 0.5 Ohm with 1 nF, so a step of the LA load reaches OUT
+only through the TIA channel's supply rejection.
+
+Each channel has a supply-good detector (qr_pgood). While VDD is below its
+rising threshold (1.48 to 1.55 V over the corners, 0.11 to 0.14 V of
+hysteresis) or the channel is disabled, HOLD holds the channel's filter node
+REFF at VSS, so the first stage drives GATE to VDD and the pass device is
+off. Every power-up, on any supply ramp, is therefore the filter's soft start,
+and neither output rises above its final value on the way. The switch on REFF
+is a long, narrow NMOS that leaks about 1 pA at ff_hot; in the LA channel it
+is stacked with a device gated by EN, so that the LA filter stays charged
+while ENLA is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 34 34
+
+   * - Mode
+     - EN
+     - ENLA
+     - Supply current at tt, no load (limit)
+     - Outputs
+   * - off
+     - 0
+     - x
+     - 1 uA
+     - OUT and OUTLA pulled to VSS
+   * - TIA only
+     - 1
+     - 0
+     - 220 uA
+     - OUT regulated, OUTLA pulled to VSS
+   * - both
+     - 1
+     - 1
+     - 450 uA
+     - both regulated
+
+EN rising is a start-up: bias, bandgap, then the filters, so both outputs are
+within 2 % 1 ms later. ENLA rising wakes the LA channel from a filter that is
+already charged. ENLA falling turns the LA channel's core off and its
+pull-down discharges OUTLA. The figures of each mode change are rows of the
+table below (``rxmodes``).
+
 Ports
 -----
 
-qr_ldo has VDD, VSS, VREF and OUT; qr_rx adds EN, REFSEL and T0..T5.
+qr_ldo has VDD, VSS, VREF, EN and OUT; qr_rx adds ENLA, REFSEL, T0..T5 and
+OUTLA.
 
 .. list-table::
    :header-rows: 1
@@ -81,10 +138,16 @@ qr_ldo has VDD, VSS, VREF and OUT; qr_rx adds EN, REFSEL and T0..T5.
    * - OUT
      - output
      - 1.2 V, 0 to 3 mA, with the load's 100 pF to VSS
+   * - OUTLA
+     - output, qr_rx
+     - 1.2 V, 0 to 6 mA, with the load's 200 pF to VSS
    * - EN
-     - input, qr_ref and qr_rx
-     - VDD level; high runs the bandgap and its buffer, low turns them off
-       (the row allows 0.1 uA)
+     - input
+     - VDD level; high runs the whole of qr_rx (in qr_ldo, the channel),
+       low turns every block off and pulls the outputs to VSS
+   * - ENLA
+     - input, qr_rx
+     - VDD level; high runs the LA channel while EN is high
    * - REFSEL
      - input, qr_ref and qr_rx
      - VDD level; low takes the VREF pin, high the trimmed reference
@@ -112,10 +175,10 @@ Operating conditions
      - 1.0 V through 10 kOhm
      -
    * - Load current
-     - 0 to 3 mA
-     - 3 mA unless stated
+     - 0 to 3 mA (OUT), 0 to 6 mA (OUTLA)
+     - 3 mA and 6 mA unless stated
    * - Load capacitance
-     - 100 pF
+     - 100 pF (OUT), 200 pF (OUTLA)
      -
    * - Process
      - tt, ss, ff

@@ -53,8 +53,12 @@ def by_title(lines):
 
 # a real report of the drawn core
 
+# the rows that the drawn core's configuration had when the fixture's run was made
+CORE_ROWS = {"core_startup", "core_area"}
+
+
 def test_core_report_cut_from_a_run():
-    lines, verdict = results.config_lines("quietrail_core", rows("quietrail_core"), CORNERS,
+    lines, verdict = results.config_lines("quietrail_core", rows("quietrail_core", CORE_ROWS), CORNERS,
                                           FIXTURES / "results_core")
     assert verdict == "PASS"
     assert lines == [
@@ -69,7 +73,7 @@ def test_core_report_on_the_schematic(tmp_path):
     shutil.copytree(FIXTURES / "results_core", run)
     for folder in (run / "spec" / "corestart").iterdir():
         shutil.copy(NETLISTS / "psrr_schematic" / "cells.spice", folder / "cells.spice")
-    lines, _ = results.config_lines("quietrail_core", rows("quietrail_core"), CORNERS, run)
+    lines, _ = results.config_lines("quietrail_core", rows("quietrail_core", CORE_ROWS), CORNERS, run)
     assert lines[0][5] == "schematic, core alone"
     assert lines[1][5] == "layout"
 
