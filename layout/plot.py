@@ -10,6 +10,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rules  # noqa: E402
+
 ACTIV, POLY, CONT, NWELL, EXTBLOCK = (1, 0), (5, 0), (6, 0), (31, 0), (111, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 RESISTOR_BODY = (128, 0)
@@ -41,16 +44,10 @@ class LayoutError(Exception):
 
 def fingers(path, top_name="qr_core"):
     """Every gate finger with its nets, its island and its place counted from the island's nearer end."""
-    if not Path(path).is_file():
-        raise LayoutError(f"no such file: {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"unreadable GDS {path}: {error}")
-    top = layout.cell(top_name)
-    if top is None:
-        raise LayoutError(f"no cell {top_name} in {path}")
+        layout, top = rules.load(path, top_name)
+    except rules.CheckError as error:
+        raise LayoutError(str(error)) from None
 
     # connectivity from diffusion and poly up to Metal3, named by the Metal2 labels
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
