@@ -37,7 +37,7 @@ cla outla 0 200p
 optran 1 1 1 1u 2m 0
 
 save v(out) v(outla) i(vdd)
-tran 0.1u 1.4m
+tran 0.2u 1.4m
 * the curves for doc/plots.py, in this run's folder
 wrdata rxmodes.dat v(out) v(outla)
 

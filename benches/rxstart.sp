@@ -26,8 +26,12 @@ cla outla 0 200p
 .control
 save v(out) v(outla) v(vdd) v(xdut.xtia.xopen.xcore.rs) v(xdut.xla.xopen.xcore.rs)
 
+* trapezoidal steps of at most 0.1 us: with longer steps the bandgap's pnps stop the
+* ramp on 'timestep too small' at the cold corners, as in bgrmin
+option reltol=1e-4 method=trap
+
 * fast ramp, then 1 ms after it
-tran 0.1u 1m 0 1u uic
+tran 0.1u 1m 0 0.1u uic
 wrdata rxstart_fast.dat v(out) v(outla) v(vdd)
 meas tran vout_end find v(out) at=1m
 meas tran voutla_end find v(outla) at=1m
@@ -48,7 +52,7 @@ echo "vrs_la_mv = $&rslamv"
 * releases OUT would follow the supply
 alterparam ramp=1m
 reset
-tran 0.2u 1.6m 0 1u uic
+tran 0.1u 1.6m 0 0.1u uic
 wrdata rxstart_slow.dat v(out) v(outla) v(vdd)
 meas tran peak_slow max v(out)
 meas tran peakla_slow max v(outla)
