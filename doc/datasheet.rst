@@ -276,7 +276,10 @@ Curves
 
 The curves are drawn by ``doc/plots.py`` (``make plots``, outside CI) from
 the testbenches of ``signoff/quietrail.toml`` at the corners named on each
-plot, with qr_core extracted. The footnote of each plot names the commit.
+plot, with qr_core extracted. The LA step, the wake-up and the trimmed
+samples are read from the run folders of a whole ``signoff run``
+(``doc/plots.py --run``). The footnote of each plot names the commit and
+says which of the two made it.
 
 Supply rejection
 ^^^^^^^^^^^^^^^^
@@ -346,26 +349,52 @@ Trim
 
 .. image:: trim.png
 
-Left, OUT at 3 mA against the code at 27 C and 1.8 V, each corner's process
-without mismatch; the dot is the code kept, the nearest to 1.200 V. One step
-moves OUT by about 1.7 mV, and the range spans about 1.14 to 1.26 V, so
-the 1.176 to 1.224 V window (dashed) lies well inside it. The ss corners
-share one curve at 27 C, as do the ff corners. Right, VTAP of the trimmed
-die over -40 to 105 C at 1.8 V, with its box coefficient: 10 to 13 ppm/K
-in the runs of this plot (``make plots`` at commit 21c5920, extracted qr_core
-with the reference's blocks from their schematics). The curvature is the
-bandgap's own. Over the 30 mismatch samples at every corner of the CI run
-at 0c43e3c (the same sources) the coefficient reads 6.7 to 33.6 ppm/K, and
-no row limits it.
+Left, OUT at 3 mA against the code at 27 C and 1.8 V, one corner of each
+process (tt, ss_cold, ff_cold) without mismatch; the dot is the code kept,
+the nearest to 1.200 V. The cold and hot corners of a process are trimmed at
+the same 27 C, so they would share one curve. One step moves OUT by about
+1.7 mV, and the range spans about 1.14 to 1.26 V, so the 1.176 to 1.224 V
+window (dashed) lies well inside it. Right, VTAP of the trimmed die over -40
+to 105 C at 1.8 V, with its box coefficient. The curvature is the bandgap's
+own.
+
+.. image:: vtap.png
+
+VTAP of the 30 trimmed mismatch samples at tt over -40 to 105 C at 1.8 V.
+The box coefficient and its spread over the samples are printed above the
+curves; no row limits it. VTAPCOEFF
+
+LA load step
+^^^^^^^^^^^^
+
+.. image:: lastep.png
+
+OUTLA's load steps from 0.6 to 6 mA with 1 us edges while OUT carries 3 mA,
+both channels on one supply pin fed through 0.5 Ohm with 1 nF. The upper
+plot is OUTLA against its 100 mV undershoot limit, the lower one OUT against
+its 1 mV limit. LASTEPTEXT
+
+Wake-up of the LA channel
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. image:: wake.png
+
+ENLA rises with EN high and the LA channel's filter already charged, then
+falls. OUTLA enters its band within microseconds and falls below 50 mV after
+ENLA falls, while OUT (dotted) stays within its 1 mV bar. WAKETEXT
 
 Core layout
 ^^^^^^^^^^^
 
 .. image:: qr_core_layout.png
 
-qr_core measures 316 x 91 um. The input pair is a common-centroid array in
-two rows, and the bias and tail units share one NMOS array inside its
-substrate-tie ring.
+qr_core measures 187.7 x 113.6 um (21,317 um2). The input pair is a
+common-centroid array in two rows, ABBA over BAAB, and so are the mirrors
+(the bias mirror AB over BA). The bias and tail units share one NMOS array
+of four rows, with the diode unit central, inside its substrate-tie ring
+and two tie strips. The tail track runs only over the tail units, between
+two VSS tracks. The enable's switches sit beside the mirror (PMOS) and at
+the end of the array's third row (NMOS).
 
 Verilog-A model
 ---------------

@@ -272,9 +272,10 @@ Internal reference's ripple at 100 kHz
    crossover VTAP follows the supply, and the channel's filter removes only
    part of it. A buffer alone did not help: its output amplified the supply
    ripple by 9.9 dB at 100 kHz, and the row read 17.5 dB (same variant, with
-   the buffer). qr_refbuf now ends in a 10 kHz low-pass (2 MOhm of rhigh,
+   the buffer). qr_refbuf then ended in a 10 kHz low-pass (2 MOhm of rhigh,
    8 pF of cap_cmim) before the selector, and VTAP itself stays unfiltered
-   for the trim. The present figures come from the CI run at 0c43e3c.
+   for the trim (CI run at 0c43e3c). The filter is now larger, see Reference
+   noise at ff_hot below.
 
 Trim run lost to a line broken by the solver's notes
    In the first 30-sample trim run at tt (3b7878a), sample 25 stopped with
@@ -289,6 +290,44 @@ A code search by separate operating points
    before any line or load point. The trim bench now sweeps the code source
    in one dc sweep, which continues from its last point, and keeps the
    nearest of all 64 codes; the line and load grid is swept the same way.
+
+Bandgap held off at low supply and -40 C
+   On a 1 ms supply ramp at ss_cold, 2 of 30 samples stayed with both PNPs
+   nearly off until VDD reached 1.553 and 1.557 V, and four samples held at
+   1.5 V stayed there (schematic at 214aa14). Node A sat at 0.680 to
+   0.685 V with B within 1 mV of it, and k at 0.73 to 0.77 V. The sense
+   device xmc has its source on A, so k can never fall below A, and the
+   injection switch xsi had only 0.72 to 0.75 V of source-gate voltage
+   against its 0.77 to 0.79 V threshold: it injected 18 to 29 nA, while its
+   limit xli would have allowed 88 nA. The loop then settled where the
+   mirror legs' mismatch (xma 1.2 % below xmb) cancelled the injection. The
+   cause is the switch's headroom, about V(A) plus the PMOS threshold, near
+   1.55 V at -40 C, not the limit's bias. A second path now turns k into a
+   gate g2 that swings to VSS and steers a quarter mirror unit (about 6 % of
+   the A leg) into A until k is released. Because that injection scales
+   with the core's current, the legs' mismatch cannot balance it at any
+   supply: the lowest regulating supply reads 1.34 to 1.35 V at ss_cold and
+   1.16 to 1.22 V at ff_cold over 30 samples (bgrmin, schematic at b10f5a7).
+
+Slow ramp stopped by the solver
+   With gear integration and 1 us steps, 6 to 10 of 30 slow ramps stopped on
+   'timestep too small', near 0.7 V, where the start-up lifts A, and near
+   0.9 to 1.0 V, where the supply-limited core pulls VTAP up and the
+   buffer's first stage swings fast. A gmin of 1e-10, 20 fF on A and B,
+   trapezoidal integration with 0.5 us steps and either method with 0.25 us
+   steps did not cure it (9 of 30 stopped at ff_cold). Trapezoidal
+   integration with steps of at most 0.1 us ran 30 of 30, and bgrmin and
+   rxstart use it. The 20 fF stay in qr_bgr_open as estimated wire loads.
+   Schematic, before b10f5a7. rxstart had stopped the same way at ss_cold
+   and ff_cold with 1 us steps (c270db5).
+
+Reference noise at ff_hot
+   On the internal reference OUT's noise read 56.6 uVrms at ff_hot against
+   45.5 uVrms on the VREF pin, so the reference added 34 uVrms in
+   quadrature, where rhigh is lowest and the buffer's 10 kHz corner highest.
+   The buffer's low-pass is now 3 MOhm with 12 pF (about 4.4 kHz at tt),
+   which leaves 50.0 uVrms at ff_hot (the reference's share 20.8 uVrms),
+   against the 60 uVrms row. Schematic, TIA channel alone, before b10f5a7.
 
 Second output and power modes
 -----------------------------

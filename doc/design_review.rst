@@ -348,6 +348,19 @@ row. A row covered by reading alone says so.
        ``rx_psrr_100k`` on the internal reference, the trim rows over 1.7 to
        1.9 V, and the loop gain printed by bgrloop (``tdc_db``), CI run at
        0c43e3c.
+   * - R31
+     - medium
+     - On a 1 ms supply ramp with the reference already present, OUT
+       followed VDD to 1.272 V at ff_hot (1.250 V at tt) before the first
+       stage could pull GATE up near 1.28 V.
+     - Each channel has a supply-good detector (qr_pgood, rising trip 1.48
+       to 1.55 V, falling 1.37 to 1.45 V) that holds the filter node REFF at
+       VSS until it trips, so every power-up is the filter's soft start. A
+       hold switch on GATE was tried and removed, because it broke the
+       operating point; with REFF at VSS the first stage lifts GATE itself.
+     - ``rx_peak_fast``, ``rx_peak_la_fast``, ``rx_peak_slow`` and
+       ``rx_peak_la_slow`` (at most 1.26 V) and the pgood rows at every
+       corner, CI run at CIRUN.
    * - R33
      - medium
      - The bandgap's two paths around the mirror differ by about 2.8 in
@@ -362,3 +375,48 @@ row. A row covered by reading alone says so.
        schematic; the planted fault ``bgr_inputs_swapped`` (the inputs
        exchanged: VTAP at 1.70 V, no crossover), caught by ``bgrloop_op``,
        CI run at 0c43e3c. The extracted bandgap is not drawn yet.
+   * - R34
+     - high
+     - At ss_cold on a 1 ms ramp some samples held both PNPs nearly off
+       until VDD reached about 1.55 V, and stayed there with VDD held at
+       1.5 V. The start-up's sense device has its source on node A, so the
+       injection switch lacked the headroom to conduct at -40 C.
+     - A second injection path turns the start-up's k into a gate that
+       swings to VSS and steers a quarter mirror unit into A until k is
+       released, so the injection scales with the core's current.
+     - ``bgr_min_supply`` (at most 1.5 V, 30 samples at ss_cold and
+       ff_cold), CI run at CIRUN.
+   * - R35
+     - low
+     - The reference added 34 uVrms in quadrature to OUT's noise at ff_hot
+       (56.6 against 45.5 uVrms on the VREF pin), above its planned share.
+     - The buffer's low-pass is 3 MOhm of rhigh with 12 pF.
+     - ``rx_noise_plan`` (at most 60 uVrms at every corner), CI run at
+       CIRUN.
+   * - R36
+     - low
+     - The trim curves named five corners but showed three, and the spread
+       of VTAP's temperature coefficient over the samples was not drawn.
+     - One corner of each process in the trim curve, and VTAP against
+       temperature for the 30 trimmed samples at tt with the spread of the
+       box coefficient.
+     - The datasheet's curves ``trim.png`` and ``vtap.png``
+       (``make plots``).
+   * - R37
+     - medium
+     - CI went from 7 to 38 minutes, and the LA channel's sampled rows as
+       first planned would add 150 to 300 simulator runs.
+     - OUTLA's sampled figures come from the dc and trim testbenches' own
+       runs on the same netlists; the minimum-supply check runs at the two
+       cold corners alone, with its reason in the row; the README states
+       CI's duration and its number of simulator runs.
+     - The CI log of CIRUN.
+   * - R39
+     - high
+     - bgr_startup's figure, the time to come within 1 % of the run's own
+       final value, passes a die that stalls, because a stalled VTAP reaches
+       its own final value at the end of the ramp.
+     - bgrstart's final VTAP is held in every sample, and the minimum
+       supply is a row of its own (R34).
+     - ``bgr_final`` (0.95 to 1.05 V, 30 samples at every corner), CI run
+       at CIRUN.

@@ -365,8 +365,23 @@ def simulate(context, bench, corner, at=None):
 
 
 def sweep(context, bench):
-    """The bench at every corner of the configuration, judged as signoff judges it."""
+    """The bench at every corner of the configuration, judged as signoff judges it; with --run, the
+    runs that a signoff run of the whole configuration left."""
+    if context.run is not None:
+        return Sweep(bench, context.run)
     return Sweep(bench, signoff_sim(context, bench, context.corners, f"{bench}_corners"))
+
+
+def origin_of(context):
+    return context.run_origin if context.run is not None else context.origin
+
+
+def run_provenance(folder):
+    """The commit of the clone that holds a signoff run's folder."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise PlotError(f"{folder} is not inside a git clone: {head.stderr.strip()}")
+    return f"signoff run at commit {head.stdout.strip()}, {simulator()}"
 
 
 def footnote(runs, origin, extra=""):
@@ -763,7 +778,8 @@ def plot_trim(context):
 
 
 def plot_vtap(context):
-    out = signoff_sim(context, "trim", ["tt"], "trim_samples", samples=VTAP_SAMPLES)
+    out = context.run if context.run is not None else signoff_sim(context, "trim", ["tt"], "trim_samples",
+                                                                   samples=VTAP_SAMPLES)
     check_extracted(out)
     folders = sorted((out / "spec" / "trim").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
     if len(folders) != VTAP_SAMPLES:
@@ -782,7 +798,7 @@ def plot_vtap(context):
                    f"mean {coefficients.mean():.1f}, sigma {coefficients.std(ddof=1):.1f}")
     finish(plt, figure, DOC / "vtap.png",
            f"extracted qr_core, reference blocks from their schematics, tt with {len(cases)} mismatch samples, "
-           f"each trimmed at 27 C and 1.8 V, {context.origin}")
+           f"each trimmed at 27 C and 1.8 V, {origin_of(context)}")
 
 
 def plot_lastep(context, span=10e-6):
@@ -821,7 +837,7 @@ def plot_lastep(context, span=10e-6):
     out_axes.set_xlabel("time (us)")
     out_axes.legend(loc="lower right")
     finish(plt, figure, DOC / "lastep.png",
-           footnote([case[0] for case in cases], context.origin,
+           footnote([case[0] for case in cases], origin_of(context),
                     f"; worst of {len(context.corners)} corners: {worst}"))
 
 
@@ -855,7 +871,7 @@ def plot_wake(context):
         axes.set_xlabel("time from the edge (us)")
         axes.legend(loc="center right", fontsize=6)
     finish(plt, figure, DOC / "wake.png",
-           footnote([runs.run(where) for where in dict.fromkeys(["tt", worst])], context.origin,
+           footnote([runs.run(where) for where in dict.fromkeys(["tt", worst])], origin_of(context),
                     f"; slowest wake of {len(context.corners)} corners: {worst}"))
 
 
@@ -871,6 +887,8 @@ class Context:
     jobs: int
     corners: list
     rows: dict
+    run: Path = None
+    run_origin: str = ""
 
 
 def main(argv=None):
@@ -878,6 +896,8 @@ def main(argv=None):
     parser.add_argument("figures", nargs="*", metavar="FIGURE", help=f"some of {', '.join(FIGURES)}; all by default")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes of each signoff sim")
     parser.add_argument("--out", type=Path, default=RUNS, help="folder for the signoff sim runs")
+    parser.add_argument("--run", type=Path, help="a signoff run's folder (build/signoff/quietrail of a clone) whose "
+                                                 "runs the LA step, wake-up and trimmed-sample curves read")
     args = parser.parse_args(argv)
     names = args.figures or list(FIGURES)
     unknown = [name for name in names if name not in FIGURES]
@@ -889,6 +909,9 @@ def main(argv=None):
         corners, rows = load_config()
         out = args.out if args.out.is_absolute() else ROOT / args.out
         context = Context(provenance(), out, args.jobs, corners, rows)
+        if args.run is not None:
+            context.run = args.run.resolve()
+            context.run_origin = run_provenance(context.run)
         for name in names:
             FIGURES[name](context)
     except (PlotError, OSError, subprocess.SubprocessError, tomllib.TOMLDecodeError) as error:

@@ -133,44 +133,58 @@ These checks are not run, or these targets are missed:
   PMOS of the pass device's size (2000/0.45 um in 100 fingers, its drain
   driven to 1.2 V). That device is in no layout, because qr_pass is not
   drawn.
-- Only qr_core is drawn. qr_rcf, qr_pass, qr_miller and qr_fb run from their
-  schematics with estimated wire loads, and the core is extracted with
-  capacitance only.
+- Only qr_core is drawn. qr_rcf, qr_pass, qr_miller, qr_fb, qr_pgood and
+  qr_miller_la run from their schematics with estimated wire loads, and the
+  core is extracted with capacitance only.
 - The plan aimed for a 2.2 MHz crossover at the slowest corner to give the
   26 dB PSRR stretch row some margin. The crossover reaches 2.14 MHz at
   ss_hot, where the stretch row still reads 26.2 dB.
-- Mismatch (30 fixed seeds) runs on the accuracy rows, the core's and the
-  bandgap's start-up and the trim rows at every corner, and on the budget's
+- Mismatch (30 fixed seeds) runs on the accuracy rows of both outputs, the
+  core's and the bandgap's start-up and the trim rows at every corner, on
+  the bandgap's minimum supply at ss_cold and ff_cold, and on the budget's
   offset and divider shares at tt alone. Every other row, the bandgap's loop
-  and supply rejection and OUT's noise and rejection on the internal
-  reference among them, runs without mismatch.
-- The corner crossings (below) do not run the reference's benches, which
-  came after their run; the reference's rows are judged at the five locked
-  corners only.
+  and supply rejection, OUT's noise and rejection on the internal reference,
+  the LA channel's loop, noise and rejection and the mode changes among
+  them, runs without mismatch.
+- The dc and la testbenches run the two channels of qr_rx on one supply pin
+  and one VREF pin without qr_ref. With REFSEL low the selector only passes
+  the pin through a transmission gate into the 7.1 MOhm filters, and the
+  operating point of the whole qr_rx with REFSEL low failed at ss_hot and
+  ff_hot (`doc/design_notes.rst`). rxstep and rxmodes run the whole qr_rx
+  on its internal reference at code 32, and rxstart runs it on the VREF pin
+  from 0 V.
+- The supply-good hold holds the filter node REFF at VSS but not GATE at
+  VDD: a switch on GATE broke the operating point, and with REFF at VSS the
+  first stage lifts GATE itself (`doc/design_notes.rst`).
+- bgrmin and rxstart use trapezoidal integration with steps of at most
+  0.1 us, where the other testbenches use gear: with longer steps the
+  bandgap's PNPs stop slow and cold ramps on 'timestep too small'.
+- The corner crossings (below) do not run the reference's or the receiver
+  supply's benches, which came after their run; their rows are judged at the
+  five locked corners only.
 - The corner crossings (`make crossings`, outside CI) run eight testbenches
   at six crossings. In the run of 2026-12-25 recorded in
   `doc/crossings.rst` no row was missed, and PSRR at 100 kHz was 26.5 dB at
   its worst crossing (ff_hot_wcs). Skewed MOS corners (sf, fs), the other
   supply end, split passives, the model and budget testbenches and the
   accuracy rows are left out there, each for the reason given in the record.
-- The reference's blocks (qr_bgr_open, qr_trim, qr_refbuf, qr_refsel) are
-  not drawn. They run from their schematics with estimated wire loads, so
+- The reference's blocks (qr_bgr_open, qr_trim, qr_refbuf, qr_refsel), the
+  supply-good detector and the LA channel's own parts are not drawn. They run from their schematics with estimated wire loads, so
   the bandgap's loop is judged on the schematic alone.
 - The first-cut budget of qr_bgr_open, 20 uA with its 5 uA output, is
-  exceeded at the ff corners (21.8 uA at ff_cold and 23.7 uA at ff_hot on
-  the schematic, CI run at 0c43e3c, `doc/design_notes.rst`):
-  the second stage's current, which keeps the start-up from ringing, runs
-  high there.
+  exceeded at the ff corners (21.9 uA at ff_cold and 23.7 uA at ff_hot on
+  the schematic, bgrloop's `iq_ua`, `doc/design_notes.rst`): the second
+  stage's current, which keeps the start-up from ringing, runs high there.
+  No row holds this budget.
 - The trim bench sweeps all 64 codes in one dc sweep and keeps the nearest,
   rather than a binary search with its neighbours; both end on the nearest
   code, and the sweep is faster in ngspice.
 - VTAP's temperature coefficient after trim is printed by the trim bench
   (`vtap_tc_ppm_k`) and limited by no row.
-- The rows of the second output (la_*), the receiver's start-up
-  (rx_startup*), the control register (ctrl_*) and its flow (flow_*) are
+- The rows of the control register (ctrl_*) and its flow (flow_*) are
   locked but their parts are not built, so they stand in `signoff/pending`,
-  together with the cells and the design-review faults (R25 to R28, R31,
-  R32) not built yet.
+  together with the level shifters, qr_ctrl, qr_rx's serial port and the
+  design-review fault R32.
 
 ![qr_core layout](doc/qr_core_layout.png)
 
