@@ -73,12 +73,13 @@ crossings: venv layout
 	$(PYTHON) design/crossings.py --parallel $(PARALLEL) --out $(CROSSINGS_OUT) $(if $(SCHEMATIC),--schematic)
 
 # the datasheet's curves in doc/, outside ci; each bench writes its own curve file and
-# runs on at most JOBS ngspice processes
+# runs on at most JOBS ngspice processes; RUN names a signoff run's folder whose runs
+# the LA step, wake-up and trimmed-sample curves read, FIGURES picks some curves
 JOBS ?= 2
 PLOTS_OUT ?= build/plots
 .PHONY: plots
 plots: venv layout
-	$(PYTHON) doc/plots.py --jobs $(JOBS) --out $(PLOTS_OUT)
+	$(PYTHON) doc/plots.py --jobs $(JOBS) --out $(PLOTS_OUT) $(if $(RUN),--run $(RUN)) $(FIGURES)
 
 # the 100 us pseudo-random load on the model at every corner and on the transistors at tt,
 # recorded in doc/records.rst, outside ci

@@ -44,15 +44,16 @@ echo "tail_v = $&tail"
 echo "vrs_mv = $&vrs"
 
 * line 1.7 to 1.9 V against load, one operating point each, because the first
-* point of a .dc sweep ignores .nodeset; extremes kept in control variables,
-* because every op opens a new plot
+* point of a .dc sweep ignores .nodeset. Both outputs are monotonic in supply and
+* load, so the ends and the middle suffice: at the cold corners every point needs
+* gmin stepping. Extremes kept in control variables, because every op opens a new plot
 set outmin = 10
 set outmax = -10
 set lamin = 10
 set lamax = -10
-foreach supply 1.7 1.75 1.8 1.85 1.9
+foreach supply 1.7 1.8 1.9
   alter vdd dc = $supply
-  foreach load 50u 345u 640u 935u 1.23m 1.525m 1.82m 2.115m 2.41m 2.705m 3m
+  foreach load 50u 1.525m 3m
     alter vload dc = $load
     op
     let point = v(out)

@@ -9,8 +9,8 @@ from conftest import ROOT
 PRINTED = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 # the dc bench's grid, as its loops step it
-SUPPLIES = (1.7, 1.75, 1.8, 1.85, 1.9)
-LOADS = ("50u", "345u", "640u", "935u", "1.23m", "1.525m", "1.82m", "2.115m", "2.41m", "2.705m", "3m")
+SUPPLIES = (1.7, 1.8, 1.9)
+LOADS = ("50u", "1.525m", "3m")
 
 
 def block(deck, first, last):
@@ -72,7 +72,7 @@ def dc_deck(lowest, highest, lowest_la, highest_la):
 @pytest.mark.parametrize("lowest, highest", [
     ((1.7, "50u"), (1.9, "3m")),
     ((1.9, "3m"), (1.7, "50u")),
-    ((1.8, "1.23m"), (1.75, "2.41m")),
+    ((1.8, "1.525m"), (1.9, "50u")),
 ])
 def test_dc_extremes_over_line_and_load(tmp_path, lowest, highest):
     found = simulate(tmp_path, dc_deck(lowest, highest, highest, lowest))

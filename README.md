@@ -253,7 +253,9 @@ make check    # pytest, layout rules on the core, then signoff run on each confi
 
 `make sim B=loop C=ss_hot` runs one bench at one corner. Outside CI,
 `make crossings` runs the corner crossings, `make records` the load record on
-the model, and `make plots` draws the datasheet's curves into `doc/`.
+the model, and `make plots` draws the datasheet's curves into `doc/`
+(`RUN=build/signoff/quietrail` reads the LA step, the wake-up and the trimmed
+samples from a whole sign-off run instead of simulating them again).
 
 The project needs the `signoff` command, the sign-off tool installed on the
 machine, together with ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2
