@@ -8,9 +8,12 @@ cpin vdd 0 1n
 vref vr 0 1.0
 rsrc vr vref 10k
 
-* both channels on, internal reference at code 32: pins tied through 1 kOhm
+* internal reference at code 32: pins tied through 1 kOhm
 ren vdd en 1k
-renla vdd enla 1k
+* ENLA rises 1 us into the run: the operating point of the whole qr_rx with both
+* channels on fails at ff_cold, and the LA channel wakes within a few microseconds
+venla enlas 0 pwl(0 0 1u 0 1.01u {vdd})
+renla enlas enla 1k
 rsel vdd refsel 1k
 rt0 t0 0 1k
 rt1 t1 0 1k
@@ -29,7 +32,7 @@ bloadla outla 0 i=v(isetla)*tanh(v(outla)/0.1)
 cla outla 0 200p
 
 * reference filters charged, outputs in regulation
-.nodeset v(xdut.xtia.xopen.reff)=1.0 v(out)=1.2 v(xdut.xla.xopen.reff)=1.0 v(outla)=1.2
+.nodeset v(xdut.xtia.xopen.reff)=1.0 v(out)=1.2 v(xdut.xla.xopen.reff)=1.0 v(outla)=0
 
 .control
 * a failed op falls back to a transient long enough to charge the reference filters

@@ -383,6 +383,14 @@ Operating points falling back to a short transient
    line and load grid is run as separate operating points. No mismatch run
    now falls back to the transient. Schematic, 38ea660.
 
+Cold operating points of the two channels
+   In the CI run at c270db5 the dc testbench took about 20 s a run at tt but
+   90 to 140 s at ss_cold, where every one of its 56 operating points of the
+   two channels needed gmin stepping, so its 150 runs took about half an
+   hour of the run. Both outputs are monotonic in supply and load, so the
+   grid is now the ends and the middle of each (1.7, 1.8 and 1.9 V against
+   50 uA, 1.525 mA and 3 mA), whose extremes are those of the full grid.
+
 Load sink below ground
    An ideal current sink on OUT lets Newton's method drive the output
    tens of volts negative during iteration. The load is a sink of the set
