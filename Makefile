@@ -9,7 +9,7 @@ C ?= tt
 
 .PHONY: all venv tables sizes layout model rules plot-layout characterise check test signoff sim clean
 
-all: tables sizes layout model characterise
+all: tables sizes layout model
 
 # pinned packages in a project venv, so only the system's Python is needed
 venv: $(VENV)/.installed

@@ -367,6 +367,18 @@ Operating point of qr_rx on the VREF pin
    rxstart runs qr_rx on the VREF pin from 0 V, which needs no operating
    point. Schematic runs at 60b09a1 with the extracted core.
 
+Operating point of qr_rx with both channels on at ff_cold
+   At ff_cold the operating point of the whole qr_rx with both channels on
+   failed its gmin and source stepping even on the trimmed reference, and the
+   transient fallback ran for more than 20 minutes in rxnoise, rxpsrr and
+   rxstep (runs at c270db5). With ENLA low it converges by gmin stepping in
+   seconds. rxnoise and rxpsrr, whose figures are OUT's, now run with the LA
+   channel off, and rxstep starts from the TIA-only state and raises ENLA
+   1 us into its run, 19 us before the step; the LA channel wakes from its
+   charged filter within a few microseconds (rxmodes). rxnoise and rxpsrr
+   at ff_cold read 35.5 uVrms, 64.1 dB and 32.1 dB that way (schematic
+   blocks with the extracted core, commit after c270db5).
+
 Benches
 -------
 

@@ -290,14 +290,15 @@ row. A row covered by reading alone says so.
        and AB over BA for the bias, so the matched devices hold end and inner
        fingers equally.
      - ``tests/test_layout_rows.py`` reads the rows of the built GDS and
-       fails on the former single-row mirror, CI run at CIRUN.
+       fails on the former single-row mirror (pytest, run at 60b09a1).
    * - R26
      - medium
      - A fifth of the core's box was empty (x 194 to 317 um, y 43 to 91 um),
        because the 305 um unit array set the box.
      - The unit array is four rows with tie strips between them, and the
        core is 187.7 by 113.6 um.
-     - ``core_area_max`` (at most 23,000 um2): 21,317 um2, CI run at CIRUN.
+     - ``core_area_max`` (at most 23,000 um2): 21,317 um2, ``signoff run
+       signoff/quietrail_core.toml`` at 60b09a1 (SIGNOFF PASS).
    * - R27
      - low
      - The pair's tail track ran the array's length between pb, which
@@ -360,7 +361,8 @@ row. A row covered by reading alone says so.
        operating point; with REFF at VSS the first stage lifts GATE itself.
      - ``rx_peak_fast``, ``rx_peak_la_fast``, ``rx_peak_slow`` and
        ``rx_peak_la_slow`` (at most 1.26 V) and the pgood rows at every
-       corner, CI run at CIRUN.
+       corner, single-testbench runs (``signoff sim``) at every corner after
+       c270db5; no whole CI run of the receiver supply has finished yet.
    * - R33
      - medium
      - The bandgap's two paths around the mirror differ by about 2.8 in
@@ -385,14 +387,15 @@ row. A row covered by reading alone says so.
        swings to VSS and steers a quarter mirror unit into A until k is
        released, so the injection scales with the core's current.
      - ``bgr_min_supply`` (at most 1.5 V, 30 samples at ss_cold and
-       ff_cold), CI run at CIRUN.
+       ff_cold), ``signoff sim`` with 30 samples at both corners after
+       b10f5a7; no whole CI run of it has finished yet.
    * - R35
      - low
      - The reference added 34 uVrms in quadrature to OUT's noise at ff_hot
        (56.6 against 45.5 uVrms on the VREF pin), above its planned share.
      - The buffer's low-pass is 3 MOhm of rhigh with 12 pF.
-     - ``rx_noise_plan`` (at most 60 uVrms at every corner), CI run at
-       CIRUN.
+     - ``rx_noise_plan`` (at most 60 uVrms at every corner),
+       single-testbench runs at every corner after c270db5.
    * - R36
      - low
      - The trim curves named five corners but showed three, and the spread
@@ -410,7 +413,10 @@ row. A row covered by reading alone says so.
        runs on the same netlists; the minimum-supply check runs at the two
        cold corners alone, with its reason in the row; the README states
        CI's duration and its number of simulator runs.
-     - The CI log of CIRUN.
+     - The whole CI run at c270db5 was stopped after 28 minutes in the dc
+       testbench, whose cold corners needed gmin stepping at every point;
+       the grid and the trim's temperature sweep were cut after it. The
+       README states the cost that remains.
    * - R39
      - high
      - bgr_startup's figure, the time to come within 1 % of the run's own
@@ -418,5 +424,6 @@ row. A row covered by reading alone says so.
        its own final value at the end of the ramp.
      - bgrstart's final VTAP is held in every sample, and the minimum
        supply is a row of its own (R34).
-     - ``bgr_final`` (0.95 to 1.05 V, 30 samples at every corner), CI run
-       at CIRUN.
+     - ``bgr_final`` (0.95 to 1.05 V, 30 samples at every corner), rows
+       written; run with 30 samples at ss_cold and ss_hot and 5 at the other
+       corners, schematic, before b10f5a7.

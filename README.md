@@ -152,7 +152,9 @@ These checks are not run, or these targets are missed:
   operating point of the whole qr_rx with REFSEL low failed at ss_hot and
   ff_hot (`doc/design_notes.rst`). rxstep and rxmodes run the whole qr_rx
   on its internal reference at code 32, and rxstart runs it on the VREF pin
-  from 0 V.
+  from 0 V. With both channels on, the operating point of qr_rx fails at
+  ff_cold, so rxnoise and rxpsrr run with the LA channel off and rxstep
+  raises ENLA 1 us into its run.
 - The supply-good hold holds the filter node REFF at VSS but not GATE at
   VDD: a switch on GATE broke the operating point, and with REFF at VSS the
   first stage lifts GATE itself (`doc/design_notes.rst`).
@@ -247,11 +249,12 @@ amplifier's inputs, which `bgrloop_op` catches.
 ## Use
 
 ```
-make          # venv, gm/ID tables, first-cut sizes, the core's GDS, every bench at tt
+make          # venv, gm/ID tables, first-cut sizes, the core's GDS, the model
 make check    # pytest, layout rules on the core, then signoff run on each configuration
 ```
 
-`make sim B=loop C=ss_hot` runs one bench at one corner. Outside CI,
+`make characterise` runs every bench once at tt, side by side, and `make sim B=loop C=ss_hot`
+runs one bench at one corner. Outside CI,
 `make crossings` runs the corner crossings, `make records` the load record on
 the model, and `make plots` draws the datasheet's curves into `doc/`
 (`RUN=build/signoff/quietrail` reads the LA step, the wake-up and the trimmed
