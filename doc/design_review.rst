@@ -415,8 +415,9 @@ row. A row covered by reading alone says so.
        CI's duration and its number of simulator runs.
      - The whole CI run at c270db5 was stopped after 28 minutes in the dc
        testbench, whose cold corners needed gmin stepping at every point;
-       the grid and the trim's temperature sweep were cut after it. The
-       README states the cost that remains.
+       the dc grid was cut to its ends and middle, and ``make all`` no longer
+       repeats every testbench at tt. The README states the cost that
+       remains.
    * - R39
      - high
      - bgr_startup's figure, the time to come within 1 % of the run's own
