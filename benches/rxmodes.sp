@@ -37,7 +37,10 @@ cla outla 0 200p
 optran 1 1 1 1u 2m 0
 
 save v(out) v(outla) i(vdd)
-tran 0.2u 1.4m
+* trapezoidal steps of at most 0.1 us: on gear the bandgap's pnps stop the restart
+* after EN rises on 'timestep too small' at ff_cold, as the ramps of bgrmin do
+option reltol=1e-4 method=trap
+tran 0.1u 1.4m 0 0.1u
 * the curves for doc/plots.py, in this run's folder
 wrdata rxmodes.dat v(out) v(outla)
 
