@@ -32,6 +32,52 @@ port is not built yet (`signoff/pending`).
 
 ## Results
 
+### Receiver supply, single testbench runs
+
+The second output, the power modes, the supply-good hold, the bandgap's new
+start-up and the redrawn core have not yet been through a whole CI run. A
+whole run started at c270db5 was stopped after 28 minutes, still in the dc
+testbench (`doc/design_review.rst`, R37). The figures in this subsection come
+from single-testbench runs (`signoff sim`, no mismatch unless stated) at every
+corner between c270db5 and the final commit, with qr_core extracted from its
+layout and the other blocks from their schematics. The table after this
+subsection is the last complete CI run, which predates all of these parts.
+
+| Row | Limit | Worst | Corner | Range |
+|---|---|---|---|---|
+| OUTLA at 6 mA (la_function) | 1.176 to 1.224 V | 1.2011 V | ff_hot | 1.2004 to 1.2011 |
+| LA phase margin, 50 uA to 6 mA | >= 50 deg | 62.4 deg | ff_hot, 50 uA | 62.4 to 108.6 |
+| LA phase margin, no load | >= 45 deg | 56.9 deg | ff_hot | 56.9 to 75.6 |
+| LA crossover at 6 mA | >= 1.2 MHz | 1.63 MHz | ss_hot | 1.63 to 2.62 |
+| OUTLA noise, 10 kHz to 10 MHz, 6 mA | <= 300 uVrms | 44.1 uVrms | ss_hot | 33.1 to 44.1 |
+| OUTLA PSRR at DC, 6 mA | >= 50 dB | 63.4 dB | ss_hot | 63.4 to 70.5 |
+| OUTLA PSRR at 100 kHz, 6 mA | >= 20 dB | 23.1 dB | ss_hot | 23.1 to 27.1 |
+| OUT and OUTLA 1 ms after a 10 us ramp (rx_startup, rx_startup_la) | 1.176 to 1.224 V | 1.2013 / 1.2014 V | ss_cold | to 1.2027 |
+| Peaks of OUT and OUTLA, 10 us and 1 ms ramps | <= 1.26 V | 1.2027 V | ff_hot | |
+| OUTLA undershoot, 0.6 to 6 mA in 1 us | <= 100 mV | 38.5 mV | ss_hot | from 21.6 (ff_cold) |
+| OUT peak deviation during the LA step | <= 1 mV | 0.44 mV | ff_cold | from 0.18 (tt) |
+| Supply current, off / TIA only / both, tt | <= 1 / 220 / 450 uA | 0.17 / 195.7 / 369.7 uA | tt | |
+| OUTLA in its band after ENLA rises | <= 50 us | 2.3 us | ss_hot | |
+| Supply-good rising and falling trip | 1.35 to 1.62 V, 1.3 to 1.5 V | 1.479 to 1.551 V, 1.365 to 1.447 V | | |
+| Output noise on the internal reference | <= 60 uVrms | 49.0 uVrms | ff_hot | 35.5 to 49.0 |
+| Bandgap lowest regulating supply, 30 samples | <= 1.5 V | 1.35 V | ss_cold | 1.16 to 1.35 |
+| OUTLA over line and load on the VREF pin, mean -/+ 3 sigma (30 samples) | 1.176 to 1.224 V | 1.1973 / 1.2062 V | ss_cold / ss_hot | |
+| Core area | <= 23,000 um2 | 21,317 um2 | | |
+
+The OUTLA accuracy comes from the dc testbench's 30 samples at every corner in
+the stopped run at c270db5, on its former grid of 55 points of line and load,
+which holds the 9 points of the present grid. The minimum supply at ss_cold
+comes from a 30-sample run with steps of at most 0.25 us, and at ff_cold from
+one with the present 0.1 us. rxmodes ran at tt, ss_hot and ff_hot before its
+steps were changed for ff_cold. The drawn core ended SIGNOFF PASS in its own
+configuration at 60b09a1 (DRC clean, LVS match, core start-up 8.39 us worst
+over 30 samples at every corner). The new fault (pgood_sense_inverted) and
+the three faults that patch the drawn core were each shown caught at one
+corner; every patch applies to the final tree, but the faults check of a whole
+run has not been made since 0c43e3c.
+
+### Last complete CI run
+
 Every figure below comes from the CI run of 2026-12-25 at commit 0c43e3c
 (`bash .ci/run` in a fresh clone, which calls `signoff run` on
 `signoff/quietrail.toml` and `signoff/quietrail_core.toml`). The core's
