@@ -71,10 +71,11 @@ comes from a 30-sample run with steps of at most 0.25 us, and at ff_cold from
 one with the present 0.1 us. rxmodes ran at tt, ss_hot and ff_hot before its
 steps were changed for ff_cold. The drawn core ended SIGNOFF PASS in its own
 configuration at 60b09a1 (DRC clean, LVS match, core start-up 8.39 us worst
-over 30 samples at every corner). The new fault (pgood_sense_inverted) and
-the three faults that patch the drawn core were each shown caught at one
-corner; every patch applies to the final tree, but the faults check of a whole
-run has not been made since 0c43e3c.
+over 30 samples at every corner). The new fault (pgood_sense_inverted),
+bgr_inputs_swapped (VTAP at 1.698 V) and the three faults that patch the
+drawn core were each shown caught at one corner; every patch applies to the
+final tree, but the faults check of a whole run has not been made since
+0c43e3c.
 
 ### Last complete CI run
 
