@@ -352,36 +352,22 @@ Trim
 Left, OUT at 3 mA against the code at 27 C and 1.8 V, one corner of each
 process (tt, ss_cold, ff_cold) without mismatch; the dot is the code kept,
 the nearest to 1.200 V. The cold and hot corners of a process are trimmed at
-the same 27 C, so they would share one curve. One step moves OUT by about
-1.7 mV, and the range spans about 1.14 to 1.26 V, so the 1.176 to 1.224 V
-window (dashed) lies well inside it. Right, VTAP of the trimmed die over -40
-to 105 C at 1.8 V, with its box coefficient. The curvature is the bandgap's
-own.
+the same 27 C, so each would repeat its process's curve. One step moves OUT
+by about 1.7 mV, and the range spans about 1.14 to 1.26 V, so the 1.176 to
+1.224 V window (dashed) lies well inside it. Right, VTAP of the trimmed die
+over -40 to 105 C at 1.8 V, with its box coefficient: 10 to 13 ppm/K in the
+runs of this plot (``make plots`` at commit 3ec1876, whose circuits and
+testbenches were committed, extracted qr_core with the reference's blocks
+from their schematics). The curvature is the bandgap's own. Over the 30
+mismatch samples at every corner of the CI run at 0c43e3c, before the
+bandgap's second injection path, the coefficient read 6.7 to 33.6 ppm/K, and
+no row limits it.
 
-.. image:: vtap.png
-
-VTAP of the 30 trimmed mismatch samples at tt over -40 to 105 C at 1.8 V.
-The box coefficient and its spread over the samples are printed above the
-curves; no row limits it. VTAPCOEFF
-
-LA load step
-^^^^^^^^^^^^
-
-.. image:: lastep.png
-
-OUTLA's load steps from 0.6 to 6 mA with 1 us edges while OUT carries 3 mA,
-both channels on one supply pin fed through 0.5 Ohm with 1 nF. The upper
-plot is OUTLA against its 100 mV undershoot limit, the lower one OUT against
-its 1 mV limit. LASTEPTEXT
-
-Wake-up of the LA channel
-^^^^^^^^^^^^^^^^^^^^^^^^^
-
-.. image:: wake.png
-
-ENLA rises with EN high and the LA channel's filter already charged, then
-falls. OUTLA enters its band within microseconds and falls below 50 mV after
-ENLA falls, while OUT (dotted) stays within its 1 mV bar. WAKETEXT
+The curves of the LA step (``lastep``), the wake-up of the LA channel
+(``wake``) and VTAP of the 30 trimmed samples at tt (``vtap``) are written in
+``doc/plots.py`` but not drawn yet: they read the run folders of a whole
+sign-off run, and none has finished since the second output was built. The figures behind them are
+rows of the README's table of single testbench runs.
 
 Core layout
 ^^^^^^^^^^^

@@ -403,8 +403,9 @@ row. A row covered by reading alone says so.
      - One corner of each process in the trim curve, and VTAP against
        temperature for the 30 trimmed samples at tt with the spread of the
        box coefficient.
-     - The datasheet's curves ``trim.png`` and ``vtap.png``
-       (``make plots``).
+     - ``trim.png`` (``make plots`` at 3ec1876). ``vtap.png`` is written
+       in ``doc/plots.py`` and not drawn yet, because it reads the samples of
+       a whole sign-off run.
    * - R37
      - medium
      - CI went from 7 to 38 minutes, and the LA channel's sampled rows as
