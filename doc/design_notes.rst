@@ -373,11 +373,15 @@ Operating point of qr_rx with both channels on at ff_cold
    transient fallback ran for more than 20 minutes in rxnoise, rxpsrr and
    rxstep (runs at c270db5). With ENLA low it converges by gmin stepping in
    seconds. rxnoise and rxpsrr, whose figures are OUT's, now run with the LA
-   channel off, and rxstep starts from the TIA-only state and raises ENLA
-   1 us into its run, 19 us before the step; the LA channel wakes from its
-   charged filter within a few microseconds (rxmodes). rxnoise and rxpsrr
-   at ff_cold read 35.5 uVrms, 64.1 dB and 32.1 dB that way (schematic
-   blocks with the extracted core, commit after c270db5).
+   channel off: at ff_cold they read 35.5 uVrms, 64.1 dB and 32.1 dB that
+   way (schematic blocks with the extracted core, commit after c270db5). At
+   ss_cold the same operating point with the LA channel off falls back to the
+   transient and takes about ten minutes, but completes. rxstep, started
+   from the TIA-only state with ENLA raised 1 us into the run, failed its
+   transient fallback at ss_cold ('timestep too small' in a bandgap PNP), so
+   it now starts from a 10 us supply ramp with both channels on the VREF pin,
+   as rxstart does, and steps the LA load 1.2 ms later, ten filter time
+   constants after the start.
 
 Benches
 -------

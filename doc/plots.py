@@ -42,7 +42,7 @@ SPANS = {
     "loop": (100.0, 1e9),
     "loadstep": (0.0, 100e-6),
     "startup": (0.0, 1e-3),
-    "rxstep": (0.0, 100e-6),
+    "rxstep": (0.0, 1.28e-3),
     "rxmodes": (0.0, 1.4e-3),
 }
 
@@ -53,6 +53,10 @@ VTAP_SAMPLES = 30
 
 # mode changes of benches/rxmodes.sp
 ENLA_RISE, ENLA_FALL = 30e-6, 130e-6
+
+# measurement windows of benches/rxstep.sp
+LA_LIGHT = (1195e-6, 1200e-6)
+LA_STEP = 1200e-6
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER.pattern})\s*$")
@@ -813,14 +817,14 @@ def plot_lastep(context, span=10e-6):
         curve = run.curve(["outla", "out", "vdd"])
         times = curve["scale"]
         undershoot, change = need(run.figures, ["undershoot_la_mv", "out_deviation_mv"], f"rxstep at {where}")
-        light = average(times, curve["outla"], *LIGHT)
-        rest = average(times, curve["out"], *LIGHT)
+        light = average(times, curve["outla"], *LA_LIGHT)
+        rest = average(times, curve["out"], *LA_LIGHT)
         cases.append((run, times, (curve["outla"] - light) * 1e3, (curve["out"] - rest) * 1e3, undershoot, change))
 
     plt = pyplot()
     figure, (la_axes, out_axes) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for run, times, la, out, undershoot, change in cases:
-        shown = (times >= STEP[0] - 0.2 * span) & (times <= STEP[0] + 0.8 * span)
+        shown = (times >= LA_STEP - 0.2 * span) & (times <= LA_STEP + 0.8 * span)
         colour = COLOURS.get(run.corner, "0.3")
         la_axes.plot(times[shown] * 1e6, la[shown], color=colour,
                      label=f"{run.corner}: undershoot {undershoot:.1f} mV")

@@ -197,11 +197,12 @@ These checks are not run, or these targets are missed:
   and one VREF pin without qr_ref. With REFSEL low the selector only passes
   the pin through a transmission gate into the 7.1 MOhm filters, and the
   operating point of the whole qr_rx with REFSEL low failed at ss_hot and
-  ff_hot (`doc/design_notes.rst`). rxstep and rxmodes run the whole qr_rx
-  on its internal reference at code 32, and rxstart runs it on the VREF pin
+  ff_hot (`doc/design_notes.rst`). rxmodes runs the whole qr_rx on its
+  internal reference at code 32, and rxstart runs it on the VREF pin
   from 0 V. With both channels on, the operating point of qr_rx fails at
-  ff_cold, so rxnoise and rxpsrr run with the LA channel off and rxstep
-  raises ENLA 1 us into its run.
+  ff_cold, so rxnoise and rxpsrr run with the LA channel off, and rxstep
+  starts from a 10 us supply ramp on the VREF pin and steps the LA load
+  1.2 ms later.
 - The supply-good hold holds the filter node REFF at VSS but not GATE at
   VDD: a switch on GATE broke the operating point, and with REFF at VSS the
   first stage lifts GATE itself (`doc/design_notes.rst`).
