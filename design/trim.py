@@ -27,9 +27,10 @@ SUPPLIES = (1.7, 1.8, 1.9)
 LOADS = (50e-6, 1.525e-3, 3e-3)
 LOADS_LA = (50e-6, 3.025e-3, 6e-3)
 
-# box method for the reference's temperature coefficient
+# box method for the reference's temperature coefficient; eleven points, because the
+# sweep of qr_rx with both channels runs in every sample at every corner
 TEMP_RANGE = (-40, 105)
-TEMP_STEP = 5
+TEMP_STEP = 14.5
 
 FIGURES = ("vout_untrimmed_v", "code", "vout_trim_v", "vout_v", "vtap_v", "vout_min_v", "vout_max_v",
            "vout_la_v", "vout_la_min_v", "vout_la_max_v", "vtap_max_v", "vtap_min_v", "vtap_mean_v")
