@@ -10,7 +10,12 @@ rsrc vr vref 10k
 
 * code 32, internal reference, enabled: pins tied through 1 kOhm, the high ones to the driven supply
 ren vdd en 1k
-renla enla 0 1k
+* the LA channel on, except at the 1.9 V corners: the operating point of qr_rx fails
+* at ff_cold with it on and at ss_cold with it off. OUT's figures move by less than
+* 0.05 dB and 0.01 uVrms between the two states (tt and ff_hot)
+.param enla_level={vdd > 1.85 ? 0 : vdd}
+venla enlas 0 {enla_level}
+renla enlas enla 1k
 rsel vdd refsel 1k
 rt0 t0 0 1k
 rt1 t1 0 1k
@@ -20,20 +25,19 @@ rt4 t4 0 1k
 rt5 vdd t5 1k
 xdut vdd 0 vref en enla refsel t0 t1 t2 t3 t4 t5 out outla qr_rx
 
-* sink that cannot pull below ground, 1 V on iset is 1 A
+* sinks that cannot pull below ground, 1 V on iset is 1 A
 vload iset 0 3m
 bload out 0 i=v(iset)*tanh(v(out)/0.1)
 cl out 0 100p
-
-* the LA channel off: with it on, the operating point of the whole qr_rx fails at
-* ff_cold and its transient fallback takes some twenty minutes
+vloadla isetla 0 6m
+bloadla outla 0 i=v(isetla)*tanh(v(outla)/0.1)
 cla outla 0 200p
 
 * junction temperature in kelvin, for v(rs) per kelvin
 bkelvin kelvin 0 v=temper+273.15
 
 * reference filter charged, output in regulation
-.nodeset v(xdut.xtia.xopen.reff)=1.0 v(out)=1.2 v(xdut.xla.xopen.reff)=1.0 v(outla)=0
+.nodeset v(xdut.xtia.xopen.reff)=1.0 v(out)=1.2 v(xdut.xla.xopen.reff)=1.0
 
 .control
 * a failed op falls back to a transient long enough to charge the reference filter

@@ -372,11 +372,14 @@ Operating point of qr_rx with both channels on at ff_cold
    failed its gmin and source stepping even on the trimmed reference, and the
    transient fallback ran for more than 20 minutes in rxnoise, rxpsrr and
    rxstep (runs at c270db5). With ENLA low it converges by gmin stepping in
-   seconds. rxnoise and rxpsrr, whose figures are OUT's, now run with the LA
-   channel off: at ff_cold they read 35.5 uVrms, 64.1 dB and 32.1 dB that
-   way (schematic blocks with the extracted core, commit after c270db5). At
-   ss_cold the same operating point with the LA channel off falls back to the
-   transient and takes about ten minutes, but completes. rxstep, started
+   seconds: at ff_cold rxnoise and rxpsrr then read 35.5 uVrms, 64.1 dB and
+   32.1 dB (schematic blocks with the extracted core, commit after c270db5).
+   At ss_cold it is the other way round: with the LA channel off the second
+   operating point, for the noise and ac analyses, failed its transient
+   fallback on 'timestep too small'. rxnoise and rxpsrr, whose figures are
+   OUT's, therefore run with the LA channel on except at the 1.9 V corners;
+   between the two states OUT's noise moved by 0.0005 uVrms and its
+   rejection by less than 0.04 dB at tt and ff_hot. rxstep, started
    from the TIA-only state with ENLA raised 1 us into the run, failed its
    transient fallback at ss_cold ('timestep too small' in a bandgap PNP), so
    it now starts from a 10 us supply ramp with both channels on the VREF pin,

@@ -54,8 +54,8 @@ subsection is the last complete CI run, which predates all of these parts.
 | OUTLA PSRR at 100 kHz, 6 mA | >= 20 dB | 23.1 dB | ss_hot | 23.1 to 27.1 |
 | OUT and OUTLA 1 ms after a 10 us ramp (rx_startup, rx_startup_la) | 1.176 to 1.224 V | 1.2013 / 1.2014 V | ss_cold | to 1.2027 |
 | Peaks of OUT and OUTLA, 10 us and 1 ms ramps | <= 1.26 V | 1.2027 V | ff_hot | |
-| OUTLA undershoot, 0.6 to 6 mA in 1 us | <= 100 mV | 38.5 mV | ss_hot | from 21.6 (ff_cold) |
-| OUT peak deviation during the LA step | <= 1 mV | 0.44 mV | ff_cold | from 0.18 (tt) |
+| OUTLA undershoot, 0.6 to 6 mA in 1 us | <= 100 mV | 38.6 mV | ss_hot | 22.0 to 38.6 |
+| OUT peak deviation during the LA step | <= 1 mV | 0.22 mV | ss_cold | 0.14 to 0.22 |
 | Supply current, off / TIA only / both, tt | <= 1 / 220 / 450 uA | 0.17 / 195.7 / 369.7 uA | tt | |
 | OUTLA in its band after ENLA rises | <= 50 us | 2.3 us | ss_hot | |
 | Supply-good rising and falling trip | 1.35 to 1.62 V, 1.3 to 1.5 V | 1.479 to 1.551 V, 1.365 to 1.447 V | | |
@@ -200,7 +200,8 @@ These checks are not run, or these targets are missed:
   ff_hot (`doc/design_notes.rst`). rxmodes runs the whole qr_rx on its
   internal reference at code 32, and rxstart runs it on the VREF pin
   from 0 V. With both channels on, the operating point of qr_rx fails at
-  ff_cold, so rxnoise and rxpsrr run with the LA channel off, and rxstep
+  ff_cold and with the LA channel off at ss_cold, so rxnoise and rxpsrr
+  run with the LA channel off at the 1.9 V corners alone, and rxstep
   starts from a 10 us supply ramp on the VREF pin and steps the LA load
   1.2 ms later.
 - The supply-good hold holds the filter node REFF at VSS but not GATE at
