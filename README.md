@@ -199,9 +199,9 @@ These checks are not run, or these targets are missed:
   operating point of the whole qr_rx with REFSEL low failed at ss_hot and
   ff_hot (`doc/design_notes.rst`). rxmodes runs the whole qr_rx on its
   internal reference at code 32, and rxstart runs it on the VREF pin
-  from 0 V. With both channels on, the operating point of qr_rx fails at
-  ff_cold and with the LA channel off at ss_cold, so rxnoise and rxpsrr
-  run with the LA channel off at the 1.9 V corners alone, and rxstep
+  from 0 V. The operating point of qr_rx fails at ff_cold with both
+  channels on and at ss_cold with the LA channel off, so rxnoise and rxpsrr
+  turn the LA channel off at the 1.9 V corners alone, and rxstep
   starts from a 10 us supply ramp on the VREF pin and steps the LA load
   1.2 ms later.
 - The supply-good hold holds the filter node REFF at VSS but not GATE at
