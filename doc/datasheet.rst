@@ -40,7 +40,7 @@ split R1 and a second stage whose output is referred to VDD. In the CI run
 at 0c43e3c (schematic) its loop gain reads 114 to 123 dB over the corners
 (``tdc_db`` of bgrloop) and VTAP's supply rejection at DC 61.6 to 68.4 dB.
 Its start-up compares node A with a replica junction and injects into node A
-until the PNPs conduct. qr_refbuf buffers VTAP and low-passes it at 10 kHz,
+until the PNPs conduct. qr_refbuf buffers VTAP and low-passes it at about 4.4 kHz,
 and qr_refsel passes either the VREF pin (REFSEL low) or the trimmed
 reference (REFSEL high) to the regulator's own filter. The bandgap runs
 whenever EN is high, in either REFSEL state. qr_rx is qr_ref with the two
