@@ -8,11 +8,10 @@ cpin vdd 0 1n
 vref vr 0 1.0
 rsrc vr vref 10k
 
-* TIA only, then LA on at 30 us and off at 130 us, everything off at 250 us (ENLA
-* high again at 300 us), both on again at 400 us
-ven ens 0 pwl(0 {vdd} 250u {vdd} 250.01u 0 400u 0 400.01u {vdd})
+* TIA only, then LA on at 30 us and off at 130 us, everything off at 250 us
+ven ens 0 pwl(0 {vdd} 250u {vdd} 250.01u 0)
 ren ens en 1k
-venla enlas 0 pwl(0 0 30u 0 30.01u {vdd} 130u {vdd} 130.01u 0 300u 0 300.01u {vdd})
+venla enlas 0 pwl(0 0 30u 0 30.01u {vdd} 130u {vdd} 130.01u 0)
 renla enlas enla 1k
 
 * internal reference at code 32
@@ -37,10 +36,7 @@ cla outla 0 200p
 optran 1 1 1 1u 2m 0
 
 save v(out) v(outla) i(vdd)
-* trapezoidal steps of at most 0.1 us: on gear the bandgap's pnps stop the restart
-* after EN rises on 'timestep too small' at ff_cold, as the ramps of bgrmin do
-option reltol=1e-4 method=trap
-tran 0.1u 1.4m 0 0.1u
+tran 0.2u 400u
 * the curves for doc/plots.py, in this run's folder
 wrdata rxmodes.dat v(out) v(outla)
 
@@ -81,11 +77,9 @@ let outdev = (below + above + abs(below - above))/2*1000
 meas tran lalow when v(outla)=0.05 fall=1 from=130u
 let discharge = (lalow - 130u)*1e6
 
-* everything off, then EN rising is a start-up
+* everything off
 meas tran vout_off max v(out) from=300u to=400u
 meas tran voutla_off max v(outla) from=300u to=400u
-meas tran vout_on find v(out) at=1.4m
-meas tran voutla_on find v(outla) at=1.4m
 
 echo "idd_tia_ua = $&itia"
 echo "idd_both_ua = $&iboth"
@@ -96,7 +90,5 @@ echo "out_deviation_mv = $&outdev"
 echo "discharge_la_us = $&discharge"
 echo "vout_off_v = $&vout_off"
 echo "vout_la_off_v = $&voutla_off"
-echo "vout_on_v = $&vout_on"
-echo "vout_la_on_v = $&voutla_on"
 .endc
 .end

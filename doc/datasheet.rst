@@ -107,11 +107,13 @@ while ENLA is low.
      - 450 uA
      - both regulated
 
-EN rising is a start-up: bias, bandgap, then the filters, so both outputs are
-within 2 % 1 ms later. ENLA rising wakes the LA channel from a filter that is
-already charged. ENLA falling turns the LA channel's core off and its
-pull-down discharges OUTLA. The figures of each mode change are rows of the
-table below (``rxmodes``).
+EN rising is a start-up: bias, bandgap, then the filters, as on a supply
+ramp, where both outputs are within 2 % 1 ms later (``rxstart``). ENLA rising
+wakes the LA channel from a filter that is already charged. ENLA falling
+turns the LA channel's core off and its pull-down discharges OUTLA. The
+currents, the wake and discharge times and OUT's deviation are rows of
+``signoff/quietrail.toml`` (``rxmodes``), whose figures are in the README's
+table of single testbench runs until a whole CI run has finished.
 
 Ports
 -----

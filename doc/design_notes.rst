@@ -317,8 +317,10 @@ Slow ramp stopped by the solver
    trapezoidal integration with 0.5 us steps and either method with 0.25 us
    steps did not cure it (9 of 30 stopped at ff_cold). Trapezoidal
    integration with steps of at most 0.1 us ran 30 of 30, and bgrmin,
-   rxstart, rxstep and rxmodes use it. rxmodes on gear with 0.2 us steps
-   stopped the same way at ff_cold, 2 us after EN rose again. The 20 fF stay in qr_bgr_open as estimated wire loads.
+   rxstart and rxstep use it. rxmodes on gear with 0.2 us steps stopped the
+   same way at ff_cold, 2 us after EN rose again, and on trapezoidal steps
+   of 0.1 us it ran for more than 24 minutes, so rxmodes ends in the off
+   state and the power-up of every block is rxstart's. The 20 fF stay in qr_bgr_open as estimated wire loads.
    Schematic, before b10f5a7. rxstart had stopped the same way at ss_cold
    and ff_cold with 1 us steps (c270db5).
 

@@ -43,7 +43,7 @@ SPANS = {
     "loadstep": (0.0, 100e-6),
     "startup": (0.0, 1e-3),
     "rxstep": (0.0, 1.28e-3),
-    "rxmodes": (0.0, 1.4e-3),
+    "rxmodes": (0.0, 400e-6),
 }
 
 # the trim curves show one corner of each process, since the cold and hot corners of a

@@ -207,15 +207,19 @@ These checks are not run, or these targets are missed:
 - The supply-good hold holds the filter node REFF at VSS but not GATE at
   VDD: a switch on GATE broke the operating point, and with REFF at VSS the
   first stage lifts GATE itself (`doc/design_notes.rst`).
-- bgrmin, rxstart, rxstep and rxmodes use trapezoidal integration with
-  steps of at most 0.1 us, where the other testbenches use gear: with gear
-  or longer steps the bandgap's PNPs stop slow ramps and the restart after
-  EN rises on 'timestep too small' at the cold corners.
+- bgrmin, rxstart and rxstep use trapezoidal integration with steps of at
+  most 0.1 us, where the other testbenches use gear: with gear or longer
+  steps the bandgap's PNPs stop slow ramps on 'timestep too small' at the
+  cold corners.
+- rxmodes does not restart qr_rx after EN falls. On gear the restart stopped
+  at ff_cold on 'timestep too small' in a bandgap PNP, and on trapezoidal
+  steps it ran for more than 24 minutes; the start-up of every block is
+  judged by rxstart's power-up instead.
 - CI's duration with these testbenches has not been measured: no whole run
   finished in the session that built them. It makes about 860 simulator
   runs (dc, trim and bgrstart 155 each, corestart 155, bgrmin 60, loop and
-  laloop 25 each), and the estimate from the single runs' times is 90 to
-  110 minutes on eight cores, most of it in the trim testbench (about two
+  laloop 25 each), and the estimate from the single runs' times is 85 to
+  105 minutes on eight cores, most of it in the trim testbench (about two
   minutes a sample) and bgrmin (about two minutes a sample).
 - The corner crossings (below) do not run the reference's or the receiver
   supply's benches, which came after their run; their rows are judged at the
