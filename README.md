@@ -68,8 +68,9 @@ The OUTLA accuracy comes from the dc testbench's 30 samples at every corner in
 the stopped run at c270db5, on its former grid of 55 points of line and load,
 which holds the 9 points of the present grid. The minimum supply comes from
 30-sample runs of the present testbench at both cold corners (1.343 to
-1.351 V at ss_cold). rxmodes ran at tt, ss_hot and ff_hot before its steps
-were changed for ff_cold. The drawn core ended SIGNOFF PASS in its own
+1.351 V at ss_cold). rxmodes ran in its present form at tt, ss_cold and
+ff_cold, and at ss_hot and ff_hot before its restart after EN was removed.
+rxstep ran in its present form at every corner. The drawn core ended SIGNOFF PASS in its own
 configuration at 60b09a1 (DRC clean, LVS match, core start-up 8.39 us worst
 over 30 samples at every corner). The new fault (pgood_sense_inverted),
 bgr_inputs_swapped (VTAP at 1.698 V) and the three faults that patch the
