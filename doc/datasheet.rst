@@ -73,12 +73,14 @@ of qr_rx feed through 0.5 Ohm with 1 nF, so a step of the LA load reaches OUT
 only through the TIA channel's supply rejection.
 
 Each channel has a supply-good detector (qr_pgood). While VDD is below its
-rising threshold (1.48 to 1.55 V over the corners, 0.11 to 0.14 V of
-hysteresis) or the channel is disabled, HOLD holds the channel's filter node
+rising threshold (1.48 to 1.55 V over the corners, 0.10 to 0.13 V of
+hysteresis, pgood testbench on the schematic, single runs after c270db5) or
+the channel is disabled, HOLD holds the channel's filter node
 REFF at VSS, so the first stage drives GATE to VDD and the pass device is
 off. Every power-up, on any supply ramp, is therefore the filter's soft start,
 and neither output rises above its final value on the way. The switch on REFF
-is a long, narrow NMOS that leaks about 1 pA at ff_hot; in the LA channel it
+is a long, narrow NMOS that leaks about 1.4 pA at ff_hot (a cut-down
+schematic deck before the cell's first commit); in the LA channel it
 is stacked with a device gated by EN, so that the LA filter stays charged
 while ENLA is low.
 
