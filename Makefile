@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/quietrail.toml
 BENCHES := dc noise psrr loop startup loadstep ota model budget bgrloop bgrstart bgrpsrr bgrmin trim rxnoise rxpsrr \
-           pgood la laloop rxstart rxstep rxmodes
+           pgood la laloop rxstart rxstep rxmodes ls rxcosim ctrl flow
 B ?= dc
 C ?= tt
 
@@ -74,7 +74,7 @@ crossings: venv layout
 
 # the datasheet's curves in doc/, outside ci; each bench writes its own curve file and
 # runs on at most JOBS ngspice processes; RUN names a signoff run's folder whose runs
-# the LA step, wake-up and trimmed-sample curves read, FIGURES picks some curves
+# the LA step and wake-up curves read, FIGURES picks some curves
 JOBS ?= 2
 PLOTS_OUT ?= build/plots
 .PHONY: plots

@@ -1,5 +1,5 @@
 quietrail rxmodes: EN and ENLA changes, the supply current in each mode
-.include cells/qr_rx.spice
+.include cells/qr_rx_analog.spice
 
 * supply pin of the receiver, through its rail
 vdd vpin 0 {vdd}
@@ -22,7 +22,7 @@ rt2 t2 0 1k
 rt3 t3 0 1k
 rt4 t4 0 1k
 rt5 vdd t5 1k
-xdut vdd 0 vref en enla refsel t0 t1 t2 t3 t4 t5 out outla qr_rx
+xdut vdd 0 vref en enla refsel t0 t1 t2 t3 t4 t5 out outla qr_rx_analog
 
 * no load but the receiver's decoupling
 cl out 0 100p

@@ -1,5 +1,5 @@
 quietrail rxnoise: output noise at 3 mA on the internal reference, code 32
-.include cells/qr_rx.spice
+.include cells/qr_rx_analog.spice
 
 * supply pin of the receiver, through its rail
 vdd vpin 0 {vdd}
@@ -23,7 +23,7 @@ rt2 t2 0 1k
 rt3 t3 0 1k
 rt4 t4 0 1k
 rt5 vdd t5 1k
-xdut vdd 0 vref en enla refsel t0 t1 t2 t3 t4 t5 out outla qr_rx
+xdut vdd 0 vref en enla refsel t0 t1 t2 t3 t4 t5 out outla qr_rx_analog
 
 * sinks that cannot pull below ground, 1 V on iset is 1 A
 vload iset 0 3m

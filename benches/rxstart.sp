@@ -1,5 +1,5 @@
 quietrail rxstart: both outputs from a 10 us and a 1 ms supply ramp, VREF pin selected
-.include cells/qr_rx.spice
+.include cells/qr_rx_analog.spice
 .param ramp=10u
 
 * supply pin of the receiver, through its rail; the VREF pin is already present
@@ -19,19 +19,20 @@ rt2 t2 0 1k
 rt3 t3 0 1k
 rt4 t4 0 1k
 rt5 vdd t5 1k
-xdut vdd 0 vref en enla refsel t0 t1 t2 t3 t4 t5 out outla qr_rx
+xdut vdd 0 vref en enla refsel t0 t1 t2 t3 t4 t5 out outla qr_rx_analog
 cl out 0 100p
 cla outla 0 200p
 
 .control
 save v(out) v(outla) v(vdd) v(xdut.xtia.xopen.xcore.rs) v(xdut.xla.xopen.xcore.rs)
 
-* trapezoidal steps of at most 0.1 us: with longer steps the bandgap's pnps stop the
-* ramp on 'timestep too small' at the cold corners, as in bgrmin
+* trapezoidal steps; on the slow ramp at ff_cold, steps of 1 us stop on 'timestep too
+* small' in the bandgap's pnps near 0.8 V, where the start-up lifts node a, and steps of
+* 0.5 us run through, so the slow ramp takes 0.25 us
 option reltol=1e-4 method=trap
 
 * fast ramp, then 1 ms after it
-tran 0.1u 1m 0 0.1u uic
+tran 0.1u 1m 0 1u uic
 wrdata rxstart_fast.dat v(out) v(outla) v(vdd)
 meas tran vout_end find v(out) at=1m
 meas tran voutla_end find v(outla) at=1m
@@ -52,7 +53,7 @@ echo "vrs_la_mv = $&rslamv"
 * releases OUT would follow the supply
 alterparam ramp=1m
 reset
-tran 0.1u 1.6m 0 0.1u uic
+tran 0.1u 1.6m 0 0.25u uic
 wrdata rxstart_slow.dat v(out) v(outla) v(vdd)
 meas tran peak_slow max v(out)
 meas tran peakla_slow max v(outla)

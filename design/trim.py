@@ -27,18 +27,35 @@ SUPPLIES = (1.7, 1.8, 1.9)
 LOADS = (50e-6, 1.525e-3, 3e-3)
 LOADS_LA = (50e-6, 3.025e-3, 6e-3)
 
-# box method for the reference's temperature coefficient; eleven points, because the
-# sweep of qr_rx with both channels runs in every sample at every corner
+# box method for the reference's temperature coefficient
 TEMP_RANGE = (-40, 105)
 TEMP_STEP = 14.5
 
 FIGURES = ("vout_untrimmed_v", "code", "vout_trim_v", "vout_v", "vtap_v", "vout_min_v", "vout_max_v",
-           "vout_la_v", "vout_la_min_v", "vout_la_max_v", "vtap_max_v", "vtap_min_v", "vtap_mean_v")
+           "vout_la_v", "vout_la_min_v", "vout_la_max_v")
+TEMPERATURE_FIGURES = ("vtap_max_v", "vtap_min_v", "vtap_mean_v")
 
 # Every separate operating point of the bandgap needs gmin stepping (about 3 s), while
 # a dc sweep continues from its last point. The code and the line and load grid are
 # therefore swept sources, and the code is the nearest of all 64 rather than a binary
 # search over separate operating points.
+#
+# The reference over temperature is run only with --temperature, for the datasheet: its
+# eleven operating points took more time than the rest of the deck together.
+TEMPERATURE = """\
+* reference over temperature at the trim supply and load
+alter vgrid dc = {trim_point}
+dc temp {temp_low} {temp_high} {temp_step}
+let tap = v({vtap})
+wrdata trim_vtap.dat tap
+let tapmax = vecmax(tap)
+let tapmin = vecmin(tap)
+let tapmean = mean(tap)
+echo "vtap_max_v = $&tapmax"
+echo "vtap_min_v = $&tapmin"
+echo "vtap_mean_v = $&tapmean"
+"""
+
 DECK = """\
 * quietrail trim at {corner}
 .include "{header}"
@@ -60,7 +77,7 @@ renla ens enla 1k
 bsel sels 0 v=v(vdd)
 rsel sels refsel 1k
 
-xdut vdd 0 vref en enla refsel {taps} out outla qr_rx
+xdut vdd 0 vref en enla refsel {taps} out outla qr_rx_analog
 
 * sinks that cannot pull below ground, 1 V on iset is 1 A
 bstep step 0 v=v(grid) - {loads_count}*floor((v(grid) + 0.5)/{loads_count})
@@ -112,18 +129,7 @@ echo "vout_la_v = $&voutla"
 echo "vout_la_min_v = $&lamin"
 echo "vout_la_max_v = $&lamax"
 
-* reference over temperature at the trim supply and load
-alter vgrid dc = {trim_point}
-dc temp {temp_low} {temp_high} {temp_step}
-let tap = v({vtap})
-wrdata trim_vtap.dat tap
-let tapmax = vecmax(tap)
-let tapmin = vecmin(tap)
-let tapmean = mean(tap)
-echo "vtap_max_v = $&tapmax"
-echo "vtap_min_v = $&tapmin"
-echo "vtap_mean_v = $&tapmean"
-.endc
+{temperature}.endc
 .end
 """
 
@@ -147,8 +153,10 @@ def grid_point(supply, load):
     return matches[0] * len(LOADS) + LOADS.index(load)
 
 
-def deck(where, cells, netlist=None, vtap="xdut.xref.vtap", nodeset=None):
-    return DECK.format(
+def deck(where, cells, netlist=None, vtap="xdut.xref.vtap", nodeset=None, temperature=False):
+    sweep = TEMPERATURE.format(trim_point=grid_point(TRIM_SUPPLY, LOAD), vtap=vtap, temp_low=TEMP_RANGE[0],
+                               temp_high=TEMP_RANGE[1], temp_step=TEMP_STEP) if temperature else ""
+    return DECK.format(temperature=sweep,
         corner=where["name"], header=where["header"], cells=cells, temp=where["temp"],
         netlist=f'.include "{netlist}"\n' if netlist else "", trim_temp=TRIM_TEMP,
         pins="".join(PIN.format(index=index, weight=1 << index, double=2 << index) for index in range(BITS)),
@@ -159,8 +167,7 @@ def deck(where, cells, netlist=None, vtap="xdut.xref.vtap", nodeset=None):
         loads_count=len(LOADS), supply_low=SUPPLIES[0], supply_step=SUPPLIES[1] - SUPPLIES[0],
         load_low=LOADS[0], load_step=LOADS[1] - LOADS[0], load_la_low=LOADS_LA[0],
         load_la_step=LOADS_LA[1] - LOADS_LA[0], grid_top=len(SUPPLIES) * len(LOADS) - 1,
-        trim_point=grid_point(TRIM_SUPPLY, LOAD), corner_point=grid_point(where["vdd"], LOAD), vtap=vtap,
-        temp_low=TEMP_RANGE[0], temp_high=TEMP_RANGE[1], temp_step=TEMP_STEP)
+        trim_point=grid_point(TRIM_SUPPLY, LOAD), corner_point=grid_point(where["vdd"], LOAD), vtap=vtap)
 
 
 def nearest_code(codes, outputs):
@@ -182,34 +189,41 @@ def figures(printed, curve=None):
     code = int(code)
     if curve is not None and nearest_code(*curve) != code:
         raise TrimError(f"the deck kept code {code}, the sweep's nearest is {nearest_code(*curve)}")
-    mean = printed["vtap_mean_v"]
-    if not 0 < printed["vtap_min_v"] <= mean <= printed["vtap_max_v"]:
-        raise TrimError("the temperature sweep of VTAP is not ordered min <= mean <= max")
     for name in ("vout", "vout_la"):
         if not printed[f"{name}_min_v"] <= printed[f"{name}_v"] <= printed[f"{name}_max_v"]:
             raise TrimError(f"{name} at the corner lies outside its own line and load extremes")
-    span = TEMP_RANGE[1] - TEMP_RANGE[0]
-    coefficient = (printed["vtap_max_v"] - printed["vtap_min_v"]) / (mean * span) * 1e6
-    return [("vout_v", printed["vout_v"]), ("vout_min_v", printed["vout_min_v"]),
+    lines = [("vout_v", printed["vout_v"]), ("vout_min_v", printed["vout_min_v"]),
             ("vout_max_v", printed["vout_max_v"]), ("vout_la_v", printed["vout_la_v"]),
             ("vout_la_min_v", printed["vout_la_min_v"]), ("vout_la_max_v", printed["vout_la_max_v"]),
             ("vout_untrimmed_v", printed["vout_untrimmed_v"]),
             ("vout_trim_v", printed["vout_trim_v"]), ("code", code), ("code_margin", min(code, TOP - code)),
-            ("vtap_v", printed["vtap_v"]), ("vtap_tc_ppm_k", coefficient)]
+            ("vtap_v", printed["vtap_v"])]
+    if "vtap_mean_v" in printed:
+        mean = printed["vtap_mean_v"]
+        if not 0 < printed["vtap_min_v"] <= mean <= printed["vtap_max_v"]:
+            raise TrimError("the temperature sweep of VTAP is not ordered min <= mean <= max")
+        span = TEMP_RANGE[1] - TEMP_RANGE[0]
+        lines.append(("vtap_tc_ppm_k", (printed["vtap_max_v"] - printed["vtap_min_v"]) / (mean * span) * 1e6))
+    return lines
 
 
-def run(where, cells=ROOT / "cells" / "qr_rx.spice", **options):
+def run(where, cells=ROOT / "cells" / "qr_rx_analog.spice", temperature=False, **options):
     folder = Path(where["folder"])
-    text = extract.ngspice(folder, "trim.sp", deck(where, cells, where.get("netlist"), **options))
+    text = extract.ngspice(folder, "trim.sp", deck(where, cells, where.get("netlist"), temperature=temperature,
+                                                   **options))
     codes, outputs = extract.read_table(folder / "trim_codes.dat", 1)
-    return figures(extract.read_printed(text, FIGURES), (codes, outputs[:, 0]))
+    names = FIGURES + TEMPERATURE_FIGURES if temperature else FIGURES
+    return figures(extract.read_printed(text, names), (codes, outputs[:, 0]))
 
 
 def main(argv=None):
-    argparse.ArgumentParser(description="trim at 27 C and 1.8 V, then the trimmed die at the corner "
-                                        "that signoff sets").parse_args(argv)
+    parser = argparse.ArgumentParser(description="trim at 27 C and 1.8 V, then the trimmed die at the corner "
+                                                 "that signoff sets")
+    parser.add_argument("--temperature", action="store_true",
+                        help="also sweep VTAP over -40 to 105 C at the trim supply and load")
+    args = parser.parse_args(argv)
     try:
-        lines = run(extract.corner())
+        lines = run(extract.corner(), temperature=args.temperature)
     except (TrimError, extract.ExtractError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -55,8 +55,8 @@ VTAP_SAMPLES = 30
 ENLA_RISE, ENLA_FALL = 30e-6, 130e-6
 
 # measurement windows of benches/rxstep.sp
-LA_LIGHT = (1195e-6, 1200e-6)
-LA_STEP = 1200e-6
+LA_LIGHT = (15e-6, 20e-6)
+LA_STEP = 20e-6
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER.pattern})\s*$")
@@ -748,11 +748,11 @@ def trim_curves(folder, where):
 
 def plot_trim(context):
     corners = [corner for corner in PROCESS_CORNERS if corner in context.corners]
-    out = signoff_sim(context, "trim", corners, "trim_corners", samples=0)
+    out = signoff_sim(context, "trimtc", corners, "trim_corners", samples=0)
     check_extracted(out)
     cases = []
     for corner in corners:
-        folder = out / "spec" / "trim" / corner
+        folder = out / "spec" / "trimtc" / corner
         if not folder.is_dir():
             raise PlotError(f"no run folder {folder}")
         cases.append((corner, *trim_curves(folder, f"trim at {corner}")))
@@ -782,12 +782,12 @@ def plot_trim(context):
 
 
 def plot_vtap(context):
-    out = context.run if context.run is not None else signoff_sim(context, "trim", ["tt"], "trim_samples",
-                                                                   samples=VTAP_SAMPLES)
+    # ci's trim runs leave the temperature sweep out, so these samples are always run here
+    out = signoff_sim(context, "trimtc", ["tt"], "trim_samples", samples=VTAP_SAMPLES)
     check_extracted(out)
-    folders = sorted((out / "spec" / "trim").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    folders = sorted((out / "spec" / "trimtc").glob("tt_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
     if len(folders) != VTAP_SAMPLES:
-        raise PlotError(f"{len(folders)} sample folders of the trim bench at tt, expected {VTAP_SAMPLES}")
+        raise PlotError(f"{len(folders)} sample folders of the trimtc bench at tt, expected {VTAP_SAMPLES}")
     cases = [trim_curves(folder, f"trim at tt, {folder.name}") for folder in folders]
     coefficients = np.array([case[3] for case in cases])
 
@@ -802,7 +802,7 @@ def plot_vtap(context):
                    f"mean {coefficients.mean():.1f}, sigma {coefficients.std(ddof=1):.1f}")
     finish(plt, figure, DOC / "vtap.png",
            f"extracted qr_core, reference blocks from their schematics, tt with {len(cases)} mismatch samples, "
-           f"each trimmed at 27 C and 1.8 V, {origin_of(context)}")
+           f"each trimmed at 27 C and 1.8 V, {context.origin}")
 
 
 def plot_lastep(context, span=10e-6):
@@ -901,7 +901,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice processes of each signoff sim")
     parser.add_argument("--out", type=Path, default=RUNS, help="folder for the signoff sim runs")
     parser.add_argument("--run", type=Path, help="a signoff run's folder (build/signoff/quietrail of a clone) whose "
-                                                 "runs the LA step, wake-up and trimmed-sample curves read")
+                                                 "runs the LA step and wake-up curves read")
     args = parser.parse_args(argv)
     names = args.figures or list(FIGURES)
     unknown = [name for name in names if name not in FIGURES]

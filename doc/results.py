@@ -117,6 +117,26 @@ TITLES = {
     "pgood_hysteresis": "Supply-good hysteresis",
     "pgood_current": "Supply-good detector current, EN high",
     "pgood_off_current": "Supply-good detector current, EN low",
+    "ctrl_frames": "Control register testbench frames",
+    "ls_h_rise": "Level shifter resting high, rising delay",
+    "ls_h_fall": "Level shifter resting high, falling delay",
+    "ls_h_iq": "Level shifter resting high, static current",
+    "ls_h_rest": "Level shifter resting high, OUT from VDD without DVDD",
+    "ls_h_follow": "Level shifter resting high, OUT from its level with DVDD first",
+    "ls_l_rise": "Level shifter resting low, rising delay",
+    "ls_l_fall": "Level shifter resting low, falling delay",
+    "ls_l_iq": "Level shifter resting low, static current",
+    "ls_l_rest": "Level shifter resting low, OUT from VSS without DVDD",
+    "ls_l_follow": "Level shifter resting low, OUT from its level with DVDD first",
+    "cosim_reset_out": "OUT after reset over the serial port's power-up",
+    "cosim_reset_out_la": "OUTLA after reset over the serial port's power-up",
+    "cosim_internal_out": "OUT on VTAP at code 32, loaded over the serial port",
+    "cosim_step_up": "OUT step per code, code 32 to 40 over the serial port",
+    "cosim_step_down": "OUT step per code, code 32 to 24 over the serial port",
+    "cosim_readback": "SDO read-back bit errors, three frames",
+    "cosim_readback_bits": "SDO read-back bits",
+    "cosim_no_dvdd_out": "OUT 1 ms after a supply ramp with DVDD at 0 V",
+    "cosim_no_dvdd_out_la": "OUTLA 1 ms after a supply ramp with DVDD at 0 V",
     "core_area_max": "Core area, floorplan bound",
 }
 
@@ -144,7 +164,8 @@ DECIMALS = {"V": 4, "uVrms": 1, "dB": 1, "deg": 1, "MHz": 2, "uA": 1, "mV": 1, "
 
 # rows read closer than their unit's default
 ROW_DECIMALS = {"model_psrr": 2, "bgr_off_current": 4, "trim_code_margin": 0, "modes_iq_off": 4, "rx_isolation": 3,
-                "modes_out_deviation": 3, "pgood_off_current": 4}
+                "modes_out_deviation": 3, "pgood_off_current": 4, "ls_h_rest": 6, "ls_l_rest": 6, "ls_h_follow": 6,
+                "ls_l_follow": 6}
 
 
 def number(value, unit, row=""):

@@ -14,11 +14,11 @@ STANDIN = CASES / "trim_standin.spice"
 DROOP = 2 * trim.LOAD
 
 
-def run_standin(folder, slope, center, line=5e-3, bow=1e-6, vdd=1.7, temp=105, shift=2e-3):
+def run_standin(folder, slope, center, line=5e-3, bow=1e-6, vdd=1.7, temp=105, shift=2e-3, temperature=False):
     header = folder / "header.spice"
     header.write_text(f".param slope={slope} center={center} line={line} bow={bow} shift={shift}\n")
     where = {"name": "standin", "header": header, "vdd": vdd, "temp": temp, "folder": folder}
-    return dict(trim.run(where, STANDIN, vtap="xdut.vtap", nodeset=""))
+    return dict(trim.run(where, STANDIN, vtap="xdut.vtap", nodeset="", temperature=temperature))
 
 
 def output(code, slope, center, line=5e-3, supply=1.8, load=trim.LOAD):
@@ -83,7 +83,7 @@ def test_codes_at_both_ends_of_the_range(tmp_path):
 
 def test_box_temperature_coefficient(tmp_path):
     bow = 1e-6
-    figures = run_standin(tmp_path, 1.7e-3, 40.3, bow=bow)
+    figures = run_standin(tmp_path, 1.7e-3, 40.3, bow=bow, temperature=True)
     temps = np.arange(trim.TEMP_RANGE[0], trim.TEMP_RANGE[1] + trim.TEMP_STEP / 2, trim.TEMP_STEP)
     vtap = 1.0 + bow * (temps - 27) ** 2
     expected = (vtap.max() - vtap.min()) / (vtap.mean() * (trim.TEMP_RANGE[1] - trim.TEMP_RANGE[0])) * 1e6
@@ -147,7 +147,7 @@ def test_missing_or_garbled_print_raises():
 
 def test_simulator_error_raises(tmp_path):
     broken = tmp_path / "broken.spice"
-    broken.write_text(".subckt qr_rx VDD VSS VREF EN ENLA REFSEL T0 T1 T2 T3 T4 T5 OUT OUTLA\n"
+    broken.write_text(".subckt qr_rx_analog VDD VSS VREF EN ENLA REFSEL T0 T1 T2 T3 T4 T5 OUT OUTLA\n"
                       "bout OUT VSS v=nosuch(1)\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text("\n")
@@ -163,3 +163,9 @@ def test_trim_netlist_is_its_generators_output(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert target.read_bytes() == (ROOT / "cells" / "qr_trim.spice").read_bytes()
+
+
+def test_no_temperature_sweep_by_default(tmp_path):
+    figures = run_standin(tmp_path, 1.7e-3, 40.3)
+    assert "vtap_tc_ppm_k" not in figures
+    assert "dc temp" not in (tmp_path / "trim.sp").read_text()
