@@ -54,7 +54,7 @@ vsck scks 0 pwl({sck})
 rsck scks sck 1k
 vsdi sdis 0 pwl({sdi})
 rsdi sdis sdi 1k
-csdo sdo 0 5p
+csdo sdo 0 2p
 
 xdut vdd 0 dvdd vref out outla csb sck sdi sdo rstb qr_rx
 cl out 0 100p
@@ -115,7 +115,11 @@ def deck(where, case, image, frames, stop, dvdd_on, measures):
 
 
 def settled(name, net, at):
-    return f"meas tran {name} avg v({net}) from={at - SETTLED:.6g} to={at:.6g}\n"
+    return f"meas tran {name} avg v({net}) from={at - SETTLED:.12g} to={at:.12g}\n" + echo(name)
+
+
+def echo(name):
+    return f'echo "{name} = $&{name}"\n'
 
 
 def compile_register(folder):
@@ -139,8 +143,9 @@ def run_loaded(where, image):
     names = ["reset"] + [name for name, _, _ in FRAMES]
     measures = "".join(settled(f"out_{name}", "out", end) + settled(f"outla_{name}", "outla", end)
                        for name, end in zip(names, ends))
-    measures += "".join(f"meas tran sdo_{index} find v(sdo) at={time:.12g}\n" for index, time in enumerate(samples))
-    measures += "meas tran dvdd_level avg v(dvdd) from=0.9m to=1m\n"
+    measures += "".join(f"meas tran sdo_{index} find v(sdo) at={time:.12g}\n" + echo(f"sdo_{index}")
+                        for index, time in enumerate(samples))
+    measures += "meas tran dvdd_level avg v(dvdd) from=0.9m to=1m\n" + echo("dvdd_level")
     text = extract.ngspice(where["folder"], "rxcosim.sp",
                            deck(where, "frames over the serial port", image, list(zip(starts, words)), STOP, True,
                                 measures))

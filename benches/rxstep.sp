@@ -1,8 +1,10 @@
 quietrail rxstep: LA load 0.6 to 6 mA in 1 us, OUT at 3 mA on the same supply pin
 .include cells/qr_rx_analog.spice
 
-* supply pin of the receiver, through its rail
-vdd vpin 0 {vdd}
+* supply pin of the receiver, through its rail, ramped from 0 V: the operating point of
+* the whole qr_rx fails at ss_cold with ENLA low and at ff_cold with ENLA high, so the
+* run starts from a 10 us ramp and steps after 1.2 ms, ten filter time constants later
+vdd vpin 0 pwl(0 0 10u {vdd})
 rpin vpin vdd 0.5
 cpin vdd 0 1n
 vref vr 0 1.0
@@ -24,30 +26,27 @@ xdut vdd 0 vref en enla refsel t0 t1 t2 t3 t4 t5 out outla qr_rx_analog
 vload iset 0 3m
 bload out 0 i=v(iset)*tanh(v(out)/0.1)
 cl out 0 100p
-vloadla isetla 0 pwl(0 0.6m 20u 0.6m 21u 6m 60u 6m 61u 0.6m)
+vloadla isetla 0 pwl(0 0.6m 1200u 0.6m 1201u 6m 1240u 6m 1241u 0.6m)
 bloadla outla 0 i=v(isetla)*tanh(v(outla)/0.1)
 cla outla 0 200p
 
 .control
 save v(out) v(outla) v(vdd)
+* trapezoidal steps of at most 1 us, as rxstart's fast ramp; on 0.1 us steps the figures
+* agree within 0.3 mV at every corner
 option reltol=1e-4 method=trap
-
-* the operating point is the end of a 1.2 ms transient whose sources ramp up over 10 us,
-* ten filter time constants: a plain operating point of the whole qr_rx on the VREF pin
-* falls into a wrong state at ss_hot
-optran 0 0 0 1u 1.2m 10u
-tran 0.1u 100u 0 0.1u
+tran 0.1u 1280u 0 1u uic
 * the curves for doc/plots.py, in this run's folder
 wrdata rxstep.dat v(outla) v(out) v(vdd)
-meas tran vlight avg v(outla) from=15u to=20u
-meas tran vdip min v(outla) from=20u to=60u
-meas tran vpeak max v(outla) from=60u to=100u
-meas tran vheavy avg v(outla) from=55u to=60u
-meas tran vout_rest avg v(out) from=15u to=20u
-meas tran vout_low min v(out) from=20u to=100u
-meas tran vout_high max v(out) from=20u to=100u
-meas tran vdd_low min v(vdd) from=20u to=100u
-meas tran vdd_rest avg v(vdd) from=15u to=20u
+meas tran vlight avg v(outla) from=1195u to=1200u
+meas tran vdip min v(outla) from=1200u to=1240u
+meas tran vpeak max v(outla) from=1240u to=1280u
+meas tran vheavy avg v(outla) from=1235u to=1240u
+meas tran vout_rest avg v(out) from=1195u to=1200u
+meas tran vout_low min v(out) from=1200u to=1280u
+meas tran vout_high max v(out) from=1200u to=1280u
+meas tran vdd_low min v(vdd) from=1200u to=1280u
+meas tran vdd_rest avg v(vdd) from=1195u to=1200u
 let under = (vlight - vdip)*1000
 let over = (vpeak - vheavy)*1000
 let below = vout_rest - vout_low

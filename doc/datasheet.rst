@@ -44,8 +44,7 @@ until the PNPs conduct. qr_refbuf buffers VTAP and low-passes it at about 4.4 kH
 and qr_refsel passes either the VREF pin (REFSEL low) or the trimmed
 reference (REFSEL high) to the regulator's own filter. The bandgap runs
 whenever EN is high, in either REFSEL state. qr_rx is qr_ref with the two
-channels described below; its serial control port is not built yet, so the
-control nets are pins for now.
+channels described below and the control port that sets them.
 
 The trim code T5..T0 (code 32 in the middle) moves VTAP in steps of
 0.14 % over about +-4.5 % by design (qr_trim's segments); the trim curve below
@@ -55,9 +54,10 @@ bandgap's error, the first stage's offset and the divider's error together.
 The ``trim`` bench does this for each mismatch sample at each corner on one
 netlist, then measures the trimmed die at the corner's temperature and
 supply; the rows ``ref_function``, ``trim_accuracy_low`` and
-``trim_accuracy_high`` and ``trim_code_margin`` below come from it. It also
-prints VTAP's temperature coefficient by the box method over -40 to 105 C at
-1.8 V (``vtap_tc_ppm_k``), which no row limits.
+``trim_accuracy_high`` and ``trim_code_margin`` below come from it. The
+``trimtc`` bench is the same trim followed by VTAP's temperature coefficient
+by the box method over -40 to 105 C at 1.8 V (``vtap_tc_ppm_k``), which no
+row limits, so it runs for the datasheet's curves and not in CI.
 
 Second output and power modes
 -----------------------------
@@ -114,14 +114,91 @@ ramp, where both outputs are within 2 % 1 ms later (``rxstart``). ENLA rising
 wakes the LA channel from a filter that is already charged. ENLA falling
 turns the LA channel's core off and its pull-down discharges OUTLA. The
 currents, the wake and discharge times and OUT's deviation are rows of
-``signoff/quietrail.toml`` (``rxmodes``), whose figures are in the README's
-table of single testbench runs until a whole CI run has finished.
+``signoff/quietrail.toml`` (``rxmodes``).
+
+Control port
+------------
+
+EN, ENLA, REFSEL and the trim code are held in qr_ctrl, a 9-bit shift
+register with a parallel latch in the chip's 1.2 V digital domain (DVDD,
+1.08 to 1.32 V), and reach the analog blocks through nine hv level
+shifters. While CSB is low, SDI is shifted in on SCK's rising edge, first
+bit first, and SDO shifts out the register's previous contents. CSB rising
+copies the shift register into the latch only if exactly nine SCK rising
+edges came since CSB fell, so a bare CSB pulse or a frame of eight or ten
+edges changes nothing. RSTB low, from the chip's power-on reset, sets the
+latch and the shift register alike to the reset word. After reset, qr_rx is
+on the VREF pin with both outputs on, and SDO is known.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 50
+
+   * - Bit (first in)
+     - Name
+     - Reset value
+     - Function
+   * - 8
+     - en
+     - 1
+     - EN
+   * - 7
+     - enla
+     - 1
+     - ENLA
+   * - 6
+     - refsel
+     - 0
+     - REFSEL, 0 the VREF pin
+   * - 5:0
+     - trim[5:0]
+     - 32 (100000)
+     - the trim code, bit 5 the most significant
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Frame timing
+     - Value
+     - Testbench
+   * - SCK frequency
+     - 20 MHz at most
+     - 50 ns period
+   * - CSB falling to the first SCK rising edge (set-up)
+     - 20 ns at least
+     - 25 ns
+   * - Last SCK rising edge to CSB rising (hold)
+     - 45 ns at least
+     - 45 ns
+   * - CSB high between frames
+     - 50 ns at least
+     - 50 ns or more
+   * - SDI set-up to SCK rising
+     - 20 ns at least
+     - 23 ns
+   * - SDO after the SCK rising edge that moves it
+     - valid within 40 ns
+     - sampled 48 ns later
+
+The host samples SDO on SCK's rising edge, before the register moves it.
+``logic/qr_ctrl_tb.sv`` runs 2,017 frames against a reference model with
+these timings, and the OpenROAD flow closes SCK at 20 MHz at the slow and fast
+corners with a 5 % derate. Each level shifter latches its input with a
+cross-coupled PMOS pair over NMOS pull-downs driven at DVDD, draws only
+leakage in either state, and while DVDD is absent a detector that conducts
+only when VDD exceeds DVDD by two PMOS thresholds pulls its latch to the rest
+level: high for en, enla and trim[5] (qr_ls_h), low for the others
+(qr_ls_l). A chip whose digital rail comes up late therefore starts on the
+VREF pin with both outputs on.
 
 Ports
 -----
 
-qr_ldo has VDD, VSS, VREF, EN and OUT; qr_rx adds ENLA, REFSEL, T0..T5 and
-OUTLA.
+qr_ldo has VDD, VSS, VREF, EN and OUT. qr_rx has VDD, VSS, DVDD, VREF, OUT,
+OUTLA and the serial port. qr_rx_analog is qr_rx without qr_ctrl and the
+level shifters, with EN, ENLA, REFSEL and T0..T5 as VDD-level pins, and is
+what the testbenches of the analog paths run.
 
 .. list-table::
    :header-rows: 1
@@ -146,18 +223,31 @@ OUTLA.
      - output, qr_rx
      - 1.2 V, 0 to 6 mA, with the load's 200 pF to VSS
    * - EN
-     - input
+     - input, qr_ldo and qr_rx_analog
      - VDD level; high runs the whole of qr_rx (in qr_ldo, the channel),
        low turns every block off and pulls the outputs to VSS
    * - ENLA
-     - input, qr_rx
+     - input, qr_rx_analog
      - VDD level; high runs the LA channel while EN is high
    * - REFSEL
-     - input, qr_ref and qr_rx
+     - input, qr_ref and qr_rx_analog
      - VDD level; low takes the VREF pin, high the trimmed reference
    * - T0..T5
-     - input, qr_ref and qr_rx
+     - input, qr_ref and qr_rx_analog
      - VDD levels; the trim code, T5 the most significant bit
+   * - DVDD
+     - supply, qr_rx
+     - 1.08 to 1.32 V, the control register and the level shifters' inputs;
+       may be absent
+   * - CSB, SCK, SDI
+     - input, qr_rx
+     - DVDD levels; frame select (low active), clock and data
+   * - SDO
+     - output, qr_rx
+     - DVDD level; the register's previous contents
+   * - RSTB
+     - input, qr_rx
+     - DVDD level; asynchronous reset, low active
 
 Operating conditions
 --------------------
@@ -172,6 +262,10 @@ Operating conditions
    * - Supply VDD
      - 1.7 to 1.9 V
      - 1.7 V at ss, 1.9 V at ff
+   * - Digital supply DVDD
+     - 1.08 to 1.32 V, or absent
+     - 1.08 V at ss, 1.32 V at ff; the level shifters at both ends at every
+       corner
    * - Junction temperature
      - -40 to 105 C
      - both ends at ss and ff
@@ -267,8 +361,8 @@ These checks are not run, or these targets are missed:
 - The trim bench sweeps all 64 codes in one dc sweep and keeps the nearest,
   rather than a binary search with its neighbours; both end on the nearest
   code, and the sweep is faster in ngspice.
-- VTAP's temperature coefficient after trim is printed by the trim bench
-  (``vtap_tc_ppm_k``) and limited by no row.
+- VTAP's temperature coefficient after trim is printed by the trimtc bench
+  (``vtap_tc_ppm_k``), which runs outside CI, and limited by no row.
 - The rows of the second output (la_*), the receiver's start-up
   (rx_startup*), the control register (ctrl_*) and its flow (flow_*) are
   locked but their parts are not built, so they stand in
@@ -280,9 +374,8 @@ Curves
 
 The curves are drawn by ``doc/plots.py`` (``make plots``, outside CI) from
 the testbenches of ``signoff/quietrail.toml`` at the corners named on each
-plot, with qr_core extracted. The LA step, the wake-up and the trimmed
-samples are read from the run folders of a whole ``signoff run``
-(``doc/plots.py --run``). The footnote of each plot names the commit and
+plot, with qr_core extracted. The LA step and the wake-up can be read from
+the run folders of a whole ``signoff run`` (``doc/plots.py --run``). The footnote of each plot names the commit and
 says which of the two made it.
 
 Supply rejection

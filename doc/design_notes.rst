@@ -316,8 +316,11 @@ Slow ramp stopped by the solver
    buffer's first stage swings fast. A gmin of 1e-10, 20 fF on A and B,
    trapezoidal integration with 0.5 us steps and either method with 0.25 us
    steps did not cure it (9 of 30 stopped at ff_cold). Trapezoidal
-   integration with steps of at most 0.1 us ran 30 of 30, and bgrmin,
-   rxstart and rxstep use it. rxmodes on gear with 0.2 us steps stopped the
+   integration with steps of at most 0.1 us ran 30 of 30, and bgrmin uses
+   it (0.25 us was tried again after ed22071, and again 9 of 30 stopped at
+   ff_cold). rxstart and rxstep, which run no samples, now take longer
+   steps (LA step from a ramped operating point, and Supply ramps on longer
+   steps, below). rxmodes on gear with 0.2 us steps stopped the
    same way at ff_cold, 2 us after EN rose again, and on trapezoidal steps
    of 0.1 us it ran for more than 24 minutes, so rxmodes ends in the off
    state and the power-up of every block is rxstart's. The 20 fF stay in qr_bgr_open as estimated wire loads.
@@ -389,6 +392,103 @@ Operating point of qr_rx with both channels on at ff_cold
    as rxstart does, and steps the LA load 1.2 ms later, ten filter time
    constants after the start.
 
+LA step on longer steps
+   With 0.1 us steps over the whole 1.28 ms, rxstep took 232 s at tt and was
+   among the longest runs of CI. An operating point from ngspice's transient
+   operating point with the sources ramped (``optran`` over 1.2 ms on 1 us
+   steps) matched the ramped run at tt, ss_cold, ss_hot and ff_hot but ran
+   for over 20 minutes at ff_cold, and a plain operating point with nodesets
+   on the bandgap and both filters fell into a wrong state at ss_hot (OUT at
+   0.33 V). The ramped run on steps of at most 1 us took 39 to 47 s a corner
+   with five runs side by side, and its figures are within 0.3 mV of those
+   on 0.1 us steps (undershoot 28.874 against 28.865 mV at tt, 38.84 against
+   38.56 mV at ss_hot). Schematic blocks with the extracted core, after
+   ed22071.
+
+Supply ramps on longer steps
+   rxstart's two ramps on steps of at most 0.1 us took 549 s at tt. On 1 us
+   steps the 10 us ramp ran at every corner, and so did the 1 ms ramp except
+   at ff_cold, where it stopped on 'timestep too small' in a bandgap PNP near
+   0.8 V (421 us), with trapezoidal and with gear integration alike. Steps of
+   0.5 us and 0.25 us ran through; the slow ramp now takes 0.25 us, and the
+   bench about 200 s a corner with the same figures to the printed digit at
+   tt. Schematic blocks with the extracted core, after ed22071.
+
+Control port
+------------
+
+Unknown outputs counted on known bits
+   The first run of the control register's testbench counted 28,841 unknown
+   outputs on a correct register. In Icarus 13, ``$isunknown`` applied to a
+   concatenation returned 1 although every bit was known. The testbench now
+   tests the reduction XOR of the outputs with ``=== 1'bx``, which catches x
+   and z alike.
+
+Delay buffers on CSB
+   CSB first rose 425 ns into its clock period, as in a frame. The clock
+   tree builder took that offset for latency and inserted 4,562 delay
+   buffers, and detailed placement then failed (DPL-0036). CSB now rises at
+   0 ns and SCK is shifted by half a period, which leaves 4 buffers.
+
+Hold path through the counter's clear untimed
+   The latch is clocked by CSB and reads the edge count that the same edge
+   clears. OpenSTA leaves preset and clear arcs out by default, so that path
+   was never checked. ``logic/qr_ctrl.sdc`` sets
+   ``sta_preset_clear_arcs_enabled``, and the flow script passes it to every
+   stage, because the SDC written between stages drops it. The path then
+   holds with 0.53 ns at the fast corner (flow bench, after ed22071).
+
+Density rules on a 100 um block
+   The platform's KLayout deck reported 15 violations, all of them chip-level
+   density and fill rules that a 100 um block cannot meet alone. The flow
+   script runs the deck with density rules off.
+
+Flow writing into its install folder
+   Run as ``make -C $FLOW_HOME``, the final extraction wrote a scratch file
+   into the flow's own folder. The script runs ``make -f`` from
+   ``build/flow`` instead.
+
+Level shifter slow to rise
+   The first latch of qr_ls_h and qr_ls_l used 0.5/4 um cross-coupled PMOS,
+   which charged the latch node slowly (8.3 ns rise at tt). At 0.5/2 um the
+   rise is 3.7 ns, and the pull-downs keep 18 times the PMOS W/L.
+
+Absent-DVDD detector leaking
+   A detector made of one PMOS gated by DVDD with its source at VDD drew
+   342 nA at ff_hot with DVDD at 1.08 V, because 0.82 V of gate drive made
+   it fight the NMOS holding its output low. A diode-connected PMOS in series
+   shares that voltage between two devices below threshold, and the current
+   fell to about 1 nA.
+
+Latch without a rest level
+   A plain latch left OUT 1.9 V from its rest rail after DVDD fell at
+   ff_hot, and on a VDD ramp with DVDD at 0 V the latch of qr_ls_l came up
+   mid-rail and drew 16 uA. A pull on the latch's low side, on only while
+   the detector sees DVDD absent, sets the rest level and fixes both.
+
+Level shifter fall at low DVDD
+   At ss_cold the DVDD inverter's PMOS has little overdrive, and the latch's
+   fall slowed to 77 to 200 ns at a DVDD of 0.8 V. Widening that PMOS to
+   2 um took the fall at 1.08 V from 1.97 to 1.67 ns.
+
+Register model without a reset edge
+   In the mixed-signal run, RSTB low from the first instant left the
+   register unknown: the RTL resets on RSTB's falling edge, and a signal that
+   starts low has none. The testbench holds RSTB high for the first
+   nanosecond. On silicon the reset is asynchronous and acts on the level.
+
+Initial time point with the register in the deck
+   With the register's d_cosim instance in the deck, ngspice lowers trtol to
+   1, and the transient started with 'uic' stopped at its initial time point
+   in a bandgap PNP. Started from the operating point at 0 V, which is
+   trivial, the run goes through.
+
+Host waveforms with rounded times
+   The host's PWL waveforms were first written with six significant digits,
+   which rounded neighbouring SCK edges of a frame 1 ms into the run to the
+   same time, and the transient produced no data. They are written with
+   twelve.
+
 Benches
 -------
 
@@ -437,3 +537,17 @@ Results table stopped on the statistic rows
    a statistic over 30 samples has no folder of its own. A statistic now
    stands for the folders of all its samples, each of which must exist and
    hold the same netlist.
+
+Temperature sweep in every trim run
+   The whole CI run at ed22071 did not finish within its two hours. At tt
+   one trim run took 75 s, of which VTAP's sweep over eleven temperatures,
+   each a fresh operating point of the bandgap, took 42 s, and the trim runs
+   150 times. No row reads that sweep, so ``design/trim.py`` runs it only
+   with ``--full`` (the ``trimtc`` bench, which ``doc/plots.py`` runs for the
+   trim and VTAP curves). The code search went from all 64 codes to every
+   eighth code and then the 17 around the nearest of those: the output is
+   monotonic in the code, so the nearest code lies within one coarse step
+   of the coarse sweep's nearest point. ``tests/test_trim.py`` checks that
+   both searches keep the same code on the stand-in. A first version that
+   started from a single operating point at code 32 spent minutes in it at
+   ff_cold; the sweep starts at code 0, as the full one does.

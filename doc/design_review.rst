@@ -363,6 +363,19 @@ row. A row covered by reading alone says so.
        ``rx_peak_la_slow`` (at most 1.26 V) and the pgood rows at every
        corner, single-testbench runs (``signoff sim``) at every corner after
        c270db5; no whole CI run of the receiver supply has finished yet.
+   * - R32
+     - medium
+     - A reset of the latch alone would leave the shift register, and so
+       SDO, unknown after reset; a reset to zeros would let a bare CSB pulse
+       copy en = 0 into the latch; and a frame of eight or ten edges would
+       shift every bit one place.
+     - RSTB sets the latch and the shift register alike to the reset word,
+       and CSB rising writes the latch only after exactly nine SCK edges, the
+       count saturating so that a long frame never wraps round to nine.
+     - ``ctrl_failures`` and ``ctrl_unknowns`` (2,017 frames against a
+       reference model, frames of 0, 8, 10, 16 and more edges, reset in a
+       frame), the planted fault ``ctrl_count_wraps`` caught by
+       ``ctrl_failures``, and ``cosim_readback`` in the mixed-signal run.
    * - R33
      - medium
      - The bandgap's two paths around the mirror differ by about 2.8 in

@@ -55,8 +55,8 @@ VTAP_SAMPLES = 30
 ENLA_RISE, ENLA_FALL = 30e-6, 130e-6
 
 # measurement windows of benches/rxstep.sp
-LA_LIGHT = (15e-6, 20e-6)
-LA_STEP = 20e-6
+LA_LIGHT = (1195e-6, 1200e-6)
+LA_STEP = 1200e-6
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER.pattern})\s*$")

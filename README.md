@@ -9,8 +9,8 @@ The load brings its own 100 pF of decoupling. The 1.0 V reference comes either
 from outside, through 10 kOhm, or from the on-chip trimmed bandgap of qr_ref,
 and is filtered on chip in both cases. qr_rx, the supply of the receiver's front
 end, joins qr_ref, the regulator (the TIA channel) and a second channel of up to
-6 mA for the limiting amplifier (OUTLA), with power modes; its serial control
-port is not built yet (`signoff/pending`).
+6 mA for the limiting amplifier (OUTLA), with power modes and a serial control
+port on the chip's 1.2 V digital supply.
 
 ```
  VREF --[10k]--+                                  VDD
@@ -262,7 +262,13 @@ These checks are not run, or these targets are missed:
   | pnpMPA 1:8  |     | 64:1 mux|      |4 kHz RC  | | or VTAP   |            (EN and ENLA)
   +-------------+     +---------+      +----------+ +-----------+
         EN              T0..T5             EN          REFSEL
-  qr_ref = qr_bgr + qr_trim + qr_refbuf + qr_refsel;  qr_rx = qr_ref + qr_ldo + qr_ldo_la
+          ^ EN, ENLA, REFSEL, T0..T5 at VDD levels
+  +-----------------+   +--------------------+
+  | qr_ls_h, qr_ls_l|<--| qr_ctrl (DVDD)     |<-- CSB SCK SDI RSTB, --> SDO
+  | nine, hv        |   | 9-bit shift + latch|
+  +-----------------+   +--------------------+
+  qr_ref = qr_bgr + qr_trim + qr_refbuf + qr_refsel
+  qr_rx_analog = qr_ref + qr_ldo + qr_ldo_la;  qr_rx = qr_rx_analog + qr_ctrl + level shifters
 ```
 
 | cell | ports | content |
@@ -277,7 +283,10 @@ These checks are not run, or these targets are missed:
 | qr_ldo_open, qr_ldo | VDD VSS VREF EN OUT (FBO FBI) | the TIA channel with its supply-good hold and the pull-down of OUT |
 | qr_miller_la | OUT GATE VSS | 12.4 pF of cap_cmim with 3.5 kOhm of rppd |
 | qr_ldo_la_open, qr_ldo_la | VDD VSS VREF EN OUT (FBO FBI) | the LA channel: its own qr_rcf, the drawn qr_core, two qr_pass, qr_miller_la, qr_fb, its own hold and pull-down |
-| qr_rx | VDD VSS VREF EN ENLA REFSEL T0..T5 OUT OUTLA | qr_ref and both channels, the LA channel enabled by EN and ENLA through an hv AND |
+| qr_rx_analog | VDD VSS VREF EN ENLA REFSEL T0..T5 OUT OUTLA | qr_ref and both channels, the LA channel enabled by EN and ENLA through an hv AND |
+| qr_ls_h, qr_ls_l | VDD DVDD VSS IN OUT | hv level shifters from DVDD to VDD that rest high (en, enla, trim[5]) or low (the others) while DVDD is absent, and draw only leakage |
+| qr_ctrl | DVDD domain: RSTB CSB SCK SDI, SDO trim[5:0] refsel en enla | `logic/qr_ctrl.sv`; `cells/qr_ctrl.spice` is its mixed-signal view, Icarus through d_cosim |
+| qr_rx | VDD VSS DVDD VREF OUT OUTLA CSB SCK SDI SDO RSTB | qr_rx_analog behind qr_ctrl and nine level shifters |
 
 | mode | EN | ENLA | supply current at tt, no load | outputs |
 |---|---|---|---|---|
@@ -285,20 +294,37 @@ These checks are not run, or these targets are missed:
 | TIA only | 1 | 0 | at most 220 uA | OUT regulated, OUTLA pulled to VSS |
 | both | 1 | 1 | at most 450 uA | both regulated |
 
-The control nets EN, REFSEL and T0..T5 are at VDD levels; the benches drive
-them through 1 kOhm. With EN low the bandgap, its start-up and the buffer are
-off, and the reference draws at most 0.0018 uA (`bgr_off_current`, CI run at
-0c43e3c, schematic).
+Inside qr_rx the control nets EN, ENLA, REFSEL and T0..T5 are at VDD levels,
+from the level shifters. The analog benches run qr_rx_analog and drive them
+through 1 kOhm; `rxcosim` runs the whole qr_rx with the register. With EN low
+the bandgap, its start-up and the buffer are off, and the reference draws at
+most 0.0018 uA (`bgr_off_current`, CI run at 0c43e3c, schematic).
+
+The serial port: while CSB is low, SDI is shifted in on SCK's rising edge
+(up to 20 MHz), first bit first, and SDO shifts out the previous contents.
+CSB rising copies the word into the latch only after exactly nine SCK edges.
+RSTB low sets both registers to the reset word (en = 1, enla = 1, refsel = 0,
+trim = 32), so after reset and while DVDD is absent qr_rx is on the VREF pin
+with both outputs on. The word is, first bit first, en, enla, refsel and
+trim[5:0]; the datasheet gives the frame's timing.
+
+| logic bench | what it runs |
+|---|---|
+| `ctrl` (`logic/ctrl.py`) | `logic/qr_ctrl_tb.sv` in Icarus: 2,017 frames against a reference model, with fixed seed, frames of 0, 8, 10 and over 16 edges, reset inside a frame, and unknown outputs after reset |
+| `flow` (`logic/flow.py`) | the stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on qr_ctrl into `build/flow`: SCK at 20 MHz, slow and fast corners with a 5 % derate, then KLayout DRC, antennas and OpenSTA at each corner; about two minutes |
+| `rxcosim` (`benches/rxcosim.py`) | qr_rx with qr_ctrl in d_cosim at tt: reset, three frames that select VTAP and move the code up and down by 8, the read-back on SDO, and a power-up with DVDD held at 0 V |
 
 Trim: each die is trimmed once, at 27 C and 1.8 V with 3 mA on OUT, to the
 code whose OUT is nearest 1.200 V; the trim thus removes the bandgap's error,
 the first stage's offset and the divider's error together. The `trim` bench
 (`design/trim.py`) does this for one mismatch sample at one corner on one
-netlist: it sweeps the code at 27 C and 1.8 V, keeps the nearest code, then
-measures the trimmed die at the corner's own temperature and supply, over
-1.7 to 1.9 V and 50 uA to 3 mA, and VTAP's temperature coefficient by the box
-method over -40 to 105 C at 1.8 V. It prints the untrimmed output (code 32),
-the code, its distance from the nearer end of the range, and OUT.
+netlist: it sweeps every eighth code at 27 C and 1.8 V, then every code within
+eight of the nearest of those, keeps the nearest code, and measures the
+trimmed die at the corner's own temperature and supply, over 1.7 to 1.9 V and
+50 uA to 3 mA. It prints the untrimmed output (code 32), the code, its
+distance from the nearer end of the range, OUT and OUTLA. The `trimtc` bench
+(`design/trim.py --full`, outside CI) sweeps every code and adds VTAP's
+temperature coefficient by the box method over -40 to 105 C at 1.8 V.
 
 The reference's benches are `bgrloop` (the bandgap's loop broken between AMP
 and MG), `bgrstart` (a 10 us supply ramp, 30 mismatch samples), `bgrpsrr`
@@ -318,12 +344,13 @@ make check    # pytest, layout rules on the core, then signoff run on each confi
 runs one bench at one corner. Outside CI,
 `make crossings` runs the corner crossings, `make records` the load record on
 the model, and `make plots` draws the datasheet's curves into `doc/`
-(`RUN=build/signoff/quietrail` reads the LA step, the wake-up and the trimmed
-samples from a whole sign-off run instead of simulating them again).
+(`RUN=build/signoff/quietrail` reads the LA step and the wake-up from a whole
+sign-off run instead of simulating them again).
 
 The project needs the `signoff` command, the sign-off tool installed on the
-machine, together with ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2
-PDK under `PDK_ROOT`, and a system Python 3 with its venv module. The
+machine, together with ngspice 45 (with its d_cosim library for Icarus),
+Icarus Verilog, OpenROAD with the stock flow under `FLOW_HOME`, Yosys,
+KLayout, Magic and Netgen, the IHP SG13G2 PDK under `PDK_ROOT`, and a system Python 3 with its venv module. The
 Makefile installs the pinned packages of `requirements.txt` (NumPy, pytest,
 gdstk, matplotlib and KLayout's Python module) into `build/venv` before it
 uses them. The kit's PCells run under the KLayout Python named by
@@ -378,7 +405,8 @@ every corner and the first 10 us on the transistors at tt, and writes
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block, sizes with their reasons; `qr_trim.spice` is generated by `qr_trim.py` beside it |
-| benches/ | ngspice testbenches, one a row group |
+| benches/ | ngspice testbenches, one a row group, and the mixed-signal run (`rxcosim.py`) |
+| logic/ | the control register (`qr_ctrl.sv`), its Icarus testbench and runner (`qr_ctrl_tb.sv`, `ctrl.py`), and the OpenROAD flow (`flow.py`, `qr_ctrl.mk`, `qr_ctrl.sdc`) |
 | model/ | the Verilog-A model, its parameter extraction (`extract.py`), its testbench (`bench.py`) and the load record (`load.py`, `records.py`) |
 | design/ | gm/ID tables (`gmid.py`), first-cut sizing (`size.py`), the error budget (`budget.py`), the corner crossings (`crossings.py`), the trim bench (`trim.py`) and the reader of a run's values (`values.py`) |
 | layout/ | the drawn core (`core.py`, with `pcell.py` for the kit's rppd), its own LU.b and wide-metal checks (`rules.py`) and its plot (`plot.py`) |
