@@ -37,56 +37,11 @@ TEMPERATURE_FIGURES = ("vtap_max_v", "vtap_min_v", "vtap_mean_v")
 
 # Every separate operating point of the bandgap needs gmin stepping (about 3 s), while
 # a dc sweep continues from its last point. The code and the line and load grid are
-# therefore swept sources rather than a binary search over separate operating points.
-# The output is monotonic in the code, so the nearest code lies within one coarse step
-# of the nearest point of a coarse sweep: 8 and at most 17 points in place of 64.
+# therefore swept sources, and the code is the nearest of all 64 rather than a binary
+# search over separate operating points.
 #
-# Every code and the reference over temperature are run only with --full, for the
-# datasheet's curves: the temperature sweep's eleven operating points took more time
-# than the rest of the deck together.
-COARSE = 8
-
-# index of the point of the last sweep nearest the target, as best
-NEAREST = """\
-let miss = abs(v(out) - {target})
-let best = 0
-let index = 1
-while index < length(miss)
-  if miss[index] < miss[best]
-    let best = index
-  end
-  let index = index + 1
-end
-"""
-
-FULL_SEARCH = """\
-* every code at 27 C and 1.8 V, the nearest to the target kept
-dc vcode 0 {top} 1
-wrdata trim_codes.dat v(out)
-let untrimmed = v(out)[{middle}]
-echo "vout_untrimmed_v = $&untrimmed"
-"""
-
-WINDOW_SEARCH = """\
-* every {coarse}th code at 27 C and 1.8 V, then every code within {coarse} of the nearest
-* of those; the sweep starts at code 0, whose operating point converges at every corner
-dc vcode 0 {coarse_top} {coarse}
-let untrimmed = v(out)[{middle_index}]
-echo "vout_untrimmed_v = $&untrimmed"
-{nearest}let low = v(code)[best] - {coarse}
-let high = v(code)[best] + {coarse}
-if low < 0
-  let low = 0
-end
-if high > {top}
-  let high = {top}
-end
-set low = $&low
-set high = $&high
-dc vcode $low $high 1
-wrdata trim_codes.dat v(out)
-"""
-
+# The reference over temperature is run only with --temperature, for the datasheet: its
+# eleven operating points took more time than the rest of the deck together.
 TEMPERATURE = """\
 * reference over temperature at the trim supply and load
 alter vgrid dc = {trim_point}
@@ -136,8 +91,21 @@ cla outla 0 200p
 .control
 option temp={trim_temp}
 
-{search}{nearest}let trimmed = v(out)[best]
-let best = v(code)[best]
+* every code at 27 C and 1.8 V, the nearest to the target kept
+dc vcode 0 {top} 1
+wrdata trim_codes.dat v(out)
+let untrimmed = v(out)[{middle}]
+echo "vout_untrimmed_v = $&untrimmed"
+let miss = abs(v(out) - {target})
+let best = 0
+let index = 1
+while index < length(miss)
+  if miss[index] < miss[best]
+    let best = index
+  end
+  let index = index + 1
+end
+let trimmed = v(out)[best]
 echo "code = $&best"
 echo "vout_trim_v = $&trimmed"
 set best = $&best
@@ -185,13 +153,10 @@ def grid_point(supply, load):
     return matches[0] * len(LOADS) + LOADS.index(load)
 
 
-def deck(where, cells, netlist=None, vtap="xdut.xref.vtap", nodeset=None, full=False):
+def deck(where, cells, netlist=None, vtap="xdut.xref.vtap", nodeset=None, temperature=False):
     sweep = TEMPERATURE.format(trim_point=grid_point(TRIM_SUPPLY, LOAD), vtap=vtap, temp_low=TEMP_RANGE[0],
-                               temp_high=TEMP_RANGE[1], temp_step=TEMP_STEP) if full else ""
-    nearest = NEAREST.format(target=TARGET)
-    search = FULL_SEARCH.format(top=TOP, middle=MIDDLE) if full else WINDOW_SEARCH.format(
-        top=TOP, coarse=COARSE, coarse_top=TOP // COARSE * COARSE, middle_index=MIDDLE // COARSE, nearest=nearest)
-    return DECK.format(temperature=sweep, search=search, nearest=nearest,
+                               temp_high=TEMP_RANGE[1], temp_step=TEMP_STEP) if temperature else ""
+    return DECK.format(temperature=sweep,
         corner=where["name"], header=where["header"], cells=cells, temp=where["temp"],
         netlist=f'.include "{netlist}"\n' if netlist else "", trim_temp=TRIM_TEMP,
         pins="".join(PIN.format(index=index, weight=1 << index, double=2 << index) for index in range(BITS)),
@@ -206,19 +171,13 @@ def deck(where, cells, netlist=None, vtap="xdut.xref.vtap", nodeset=None, full=F
 
 
 def nearest_code(codes, outputs):
-    """The code whose output is nearest the target; the lower code on a tie. The sweep holds
-    every code or a window of consecutive ones, whose nearest must not lie on an edge that a
-    wider window could move."""
+    """The code whose output is nearest the target; the lower code on a tie."""
     codes, outputs = np.asarray(codes, dtype=float), np.asarray(outputs, dtype=float)
-    if codes.ndim != 1 or codes.size < 2 or outputs.shape != codes.shape:
-        raise TrimError(f"{codes.size} codes and {outputs.size} outputs in the sweep")
-    if not (np.diff(codes) == 1).all() or codes[0] < 0 or codes[-1] > TOP:
-        raise TrimError(f"the sweep does not step consecutive codes within 0 to {TOP}")
-    index = int(np.argmin(abs(outputs - TARGET)))
-    code = int(codes[index])
-    if (index == 0 and code > 0) or (index == codes.size - 1 and code < TOP):
-        raise TrimError(f"the nearest code {code} lies on the edge of the swept codes {codes[0]:g} to {codes[-1]:g}")
-    return code
+    if codes.shape != (TOP + 1,) or outputs.shape != codes.shape:
+        raise TrimError(f"{codes.size} codes in the sweep, not {TOP + 1}")
+    if not (codes == np.arange(TOP + 1)).all():
+        raise TrimError("the sweep does not step the codes 0 to 63 in order")
+    return int(np.argmin(abs(outputs - TARGET)))
 
 
 def figures(printed, curve=None):
@@ -248,22 +207,23 @@ def figures(printed, curve=None):
     return lines
 
 
-def run(where, cells=ROOT / "cells" / "qr_rx_analog.spice", full=False, **options):
+def run(where, cells=ROOT / "cells" / "qr_rx_analog.spice", temperature=False, **options):
     folder = Path(where["folder"])
-    text = extract.ngspice(folder, "trim.sp", deck(where, cells, where.get("netlist"), full=full, **options))
+    text = extract.ngspice(folder, "trim.sp", deck(where, cells, where.get("netlist"), temperature=temperature,
+                                                   **options))
     codes, outputs = extract.read_table(folder / "trim_codes.dat", 1)
-    names = FIGURES + TEMPERATURE_FIGURES if full else FIGURES
+    names = FIGURES + TEMPERATURE_FIGURES if temperature else FIGURES
     return figures(extract.read_printed(text, names), (codes, outputs[:, 0]))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim at 27 C and 1.8 V, then the trimmed die at the corner "
                                                  "that signoff sets")
-    parser.add_argument("--full", action="store_true",
-                        help="sweep every code, and VTAP over -40 to 105 C at the trim supply and load")
+    parser.add_argument("--temperature", action="store_true",
+                        help="also sweep VTAP over -40 to 105 C at the trim supply and load")
     args = parser.parse_args(argv)
     try:
-        lines = run(extract.corner(), full=args.full)
+        lines = run(extract.corner(), temperature=args.temperature)
     except (TrimError, extract.ExtractError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

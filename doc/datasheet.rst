@@ -335,11 +335,31 @@ These checks are not run, or these targets are missed:
 - The design aimed for a 2.2 MHz crossover at the slowest corner to give the
   26 dB PSRR stretch row some margin. The crossover reaches 2.14 MHz at
   ss_hot, where the stretch row still reads 26.2 dB.
-- Mismatch runs on the accuracy rows, the core's and the bandgap's start-up
-  and the trim rows at every corner, and on the error budget's offset and
-  divider shares at tt alone. Every other row, the bandgap's loop and supply
-  rejection and OUT's noise and rejection on the internal reference among
-  them, runs without mismatch.
+- Mismatch runs on the accuracy rows of both outputs, the core's and the
+  bandgap's start-up, the bandgap's final VTAP and the trim rows at every
+  corner, on the bandgap's minimum supply at the two cold corners, and on the
+  error budget's offset and divider shares at tt alone. Every other row, the
+  bandgap's loop and supply rejection, OUT's noise and rejection on the
+  internal reference, the LA channel's loop, the modes, the level shifters
+  and the mixed-signal run among them, runs without mismatch.
+- The dc and la testbenches run the two channels on one supply pin and one
+  VREF pin without qr_ref, because the operating point of the whole
+  receiver supply on the VREF pin fails at the hot corners
+  (``doc/design_notes.rst``). rxnoise and rxpsrr run the LA channel off at
+  the 1.9 V corners, where the operating point with both channels on fails;
+  OUT's figures moved by less than 0.05 dB and 0.01 uVrms between the two
+  states at tt and ff_hot.
+- The mixed-signal run (rxcosim) runs at tt alone, because it takes minutes;
+  the register has no process corner of its own, and the analog paths that
+  it drives are held at every corner by rxstart, trim and ls.
+- The control logic is not drawn into the analog layout. The OpenROAD flow
+  places and routes it on its own (100 by 100 um, 100 cells), and its
+  wiring corners scale the kit's one extraction model by 1.11 and 0.89.
+  Only the platform's KLayout deck with the density rules off was run on
+  it, and no LVS (the flow's ``make lvs`` fails as installed).
+- The level shifters are not drawn, run without mismatch, and were checked
+  on 1 us DVDD and 10 us VDD ramps only; DVDD resting at an intermediate
+  level was not run.
 - The corner crossings (below) do not run the reference's benches, which
   came after their run; the reference's rows are judged at the five locked
   corners only.
@@ -363,11 +383,6 @@ These checks are not run, or these targets are missed:
   code, and the sweep is faster in ngspice.
 - VTAP's temperature coefficient after trim is printed by the trimtc bench
   (``vtap_tc_ppm_k``), which runs outside CI, and limited by no row.
-- The rows of the second output (la_*), the receiver's start-up
-  (rx_startup*), the control register (ctrl_*) and its flow (flow_*) are
-  locked but their parts are not built, so they stand in
-  ``signoff/pending``, together with the cells and the design-review faults
-  (R25 to R28, R31, R32) not built yet.
 
 Curves
 ------
@@ -375,8 +390,8 @@ Curves
 The curves are drawn by ``doc/plots.py`` (``make plots``, outside CI) from
 the testbenches of ``signoff/quietrail.toml`` at the corners named on each
 plot, with qr_core extracted. The LA step and the wake-up can be read from
-the run folders of a whole ``signoff run`` (``doc/plots.py --run``). The footnote of each plot names the commit and
-says which of the two made it.
+the run folders of a whole ``signoff run`` (``doc/plots.py --run``). The
+footnote of each plot names the commit and says which of the two made it.
 
 Supply rejection
 ^^^^^^^^^^^^^^^^

@@ -543,11 +543,15 @@ Temperature sweep in every trim run
    one trim run took 75 s, of which VTAP's sweep over eleven temperatures,
    each a fresh operating point of the bandgap, took 42 s, and the trim runs
    150 times. No row reads that sweep, so ``design/trim.py`` runs it only
-   with ``--full`` (the ``trimtc`` bench, which ``doc/plots.py`` runs for the
-   trim and VTAP curves). The code search went from all 64 codes to every
-   eighth code and then the 17 around the nearest of those: the output is
-   monotonic in the code, so the nearest code lies within one coarse step
-   of the coarse sweep's nearest point. ``tests/test_trim.py`` checks that
-   both searches keep the same code on the stand-in. A first version that
-   started from a single operating point at code 32 spent minutes in it at
-   ff_cold; the sweep starts at code 0, as the full one does.
+   with ``--temperature`` (the ``trimtc`` bench, which ``doc/plots.py`` runs
+   for the trim and VTAP curves).
+
+Code window against a fresh operating point
+   A search that swept every eighth code and then the codes round the
+   nearest of those cut the code sweep from 64 points to 25, but its second
+   sweep starts from a fresh operating point of the whole receiver supply.
+   In the CI run at cfe0920 that operating point failed in some mismatch
+   samples at tt (gmin and source stepping, then the transient fallback, on
+   'timestep too small' in a bandgap PNP at code 24), and each such run went
+   on for minutes without figures. The run was stopped, and the search is
+   again one sweep of all 64 codes, which continues from point to point.

@@ -14,11 +14,11 @@ STANDIN = CASES / "trim_standin.spice"
 DROOP = 2 * trim.LOAD
 
 
-def run_standin(folder, slope, center, line=5e-3, bow=1e-6, vdd=1.7, temp=105, shift=2e-3, full=False):
+def run_standin(folder, slope, center, line=5e-3, bow=1e-6, vdd=1.7, temp=105, shift=2e-3, temperature=False):
     header = folder / "header.spice"
     header.write_text(f".param slope={slope} center={center} line={line} bow={bow} shift={shift}\n")
     where = {"name": "standin", "header": header, "vdd": vdd, "temp": temp, "folder": folder}
-    return dict(trim.run(where, STANDIN, vtap="xdut.vtap", nodeset="", full=full))
+    return dict(trim.run(where, STANDIN, vtap="xdut.vtap", nodeset="", temperature=temperature))
 
 
 def output(code, slope, center, line=5e-3, supply=1.8, load=trim.LOAD):
@@ -83,7 +83,7 @@ def test_codes_at_both_ends_of_the_range(tmp_path):
 
 def test_box_temperature_coefficient(tmp_path):
     bow = 1e-6
-    figures = run_standin(tmp_path, 1.7e-3, 40.3, bow=bow, full=True)
+    figures = run_standin(tmp_path, 1.7e-3, 40.3, bow=bow, temperature=True)
     temps = np.arange(trim.TEMP_RANGE[0], trim.TEMP_RANGE[1] + trim.TEMP_STEP / 2, trim.TEMP_STEP)
     vtap = 1.0 + bow * (temps - 27) ** 2
     expected = (vtap.max() - vtap.min()) / (vtap.mean() * (trim.TEMP_RANGE[1] - trim.TEMP_RANGE[0])) * 1e6
@@ -117,8 +117,8 @@ def test_curve_must_agree_with_the_printed_code():
         trim.figures(PRINTED | {"code": 41}, curve)
 
 
-@pytest.mark.parametrize("curve", [(CODES[:-1], 1.2 + 1.7e-3 * (CODES[:-1] - 70)), (CODES[::-1], np.ones(trim.TOP + 1)),
-                                   (CODES * 2, np.ones(trim.TOP + 1)), (CODES[10:30], 1.2 + 1.7e-3 * (CODES[10:30] - 5))])
+@pytest.mark.parametrize("curve", [(CODES[:-1], np.ones(trim.TOP)), (CODES[::-1], np.ones(trim.TOP + 1)),
+                                   (CODES * 2, np.ones(trim.TOP + 1))])
 def test_a_sweep_of_other_codes_raises(curve):
     with pytest.raises(trim.TrimError):
         trim.nearest_code(*curve)
@@ -169,17 +169,3 @@ def test_no_temperature_sweep_by_default(tmp_path):
     figures = run_standin(tmp_path, 1.7e-3, 40.3)
     assert "vtap_tc_ppm_k" not in figures
     assert "dc temp" not in (tmp_path / "trim.sp").read_text()
-
-
-@pytest.mark.parametrize("slope, center", [(1.7e-3, 40.3), (1.5e-3, 3.2), (1.9e-3, 61.6), (-1.6e-3, 22.5),
-                                           (1.7e-3, -10), (1.7e-3, 90), (1.4e-3, 36.4)])
-def test_window_finds_the_code_of_the_full_sweep(tmp_path, slope, center):
-    for folder in ("window", "full"):
-        (tmp_path / folder).mkdir()
-    window = run_standin(tmp_path / "window", slope, center)
-    codes, _ = extract.read_table(tmp_path / "window" / "trim_codes.dat", 1)
-    assert len(codes) <= 2 * trim.COARSE + 1
-    full = run_standin(tmp_path / "full", slope, center, full=True)
-    codes, _ = extract.read_table(tmp_path / "full" / "trim_codes.dat", 1)
-    assert len(codes) == trim.TOP + 1
-    assert window["code"] == full["code"] == nearest(slope, center)

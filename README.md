@@ -318,13 +318,12 @@ Trim: each die is trimmed once, at 27 C and 1.8 V with 3 mA on OUT, to the
 code whose OUT is nearest 1.200 V; the trim thus removes the bandgap's error,
 the first stage's offset and the divider's error together. The `trim` bench
 (`design/trim.py`) does this for one mismatch sample at one corner on one
-netlist: it sweeps every eighth code at 27 C and 1.8 V, then every code within
-eight of the nearest of those, keeps the nearest code, and measures the
-trimmed die at the corner's own temperature and supply, over 1.7 to 1.9 V and
-50 uA to 3 mA. It prints the untrimmed output (code 32), the code, its
-distance from the nearer end of the range, OUT and OUTLA. The `trimtc` bench
-(`design/trim.py --full`, outside CI) sweeps every code and adds VTAP's
-temperature coefficient by the box method over -40 to 105 C at 1.8 V.
+netlist: it sweeps every code at 27 C and 1.8 V, keeps the nearest code, and
+measures the trimmed die at the corner's own temperature and supply, over 1.7
+to 1.9 V and 50 uA to 3 mA. It prints the untrimmed output (code 32), the code,
+its distance from the nearer end of the range, OUT and OUTLA. The `trimtc`
+bench (`design/trim.py --temperature`, outside CI) adds VTAP's temperature
+coefficient by the box method over -40 to 105 C at 1.8 V.
 
 The reference's benches are `bgrloop` (the bandgap's loop broken between AMP
 and MG), `bgrstart` (a 10 us supply ramp, 30 mismatch samples), `bgrpsrr`
