@@ -555,3 +555,28 @@ Code window against a fresh operating point
    'timestep too small' in a bandgap PNP at code 24), and each such run went
    on for minutes without figures. The run was stopped, and the search is
    again one sweep of all 64 codes, which continues from point to point.
+
+Operating point of the trim in mismatch samples
+   In the CI run at 229442f, 8 of the first 30 trim runs at tt stopped
+   without figures: the fresh operating point of the whole qr_rx with both
+   channels on failed gmin and source stepping, and the transient fallback
+   ran for over ten minutes. The runs without mismatch pass at every corner.
+   Three changes were tried on the failing samples, each after 229442f:
+
+   - The code search with the LA channel off and a grid sweep that raises
+     ENLA over its first points passed the eight samples at tt, but failed
+     others at ss_cold (the search's operating point, where the nodesets
+     put OUTLA in regulation) and at ff_cold (the grid's first point).
+     Without those nodesets ff_cold failed without mismatch.
+   - KLU in place of Sparse, on the deck of the first change, still
+     failed samples at tt, ss_cold and ss_hot in gmin and source stepping.
+   - Two transients from 0 V, a code search on VTAP's steps and the grid on
+     held points, stopped on 'timestep too small' in a bandgap PNP when the
+     code stepped, and read OUT at code 32 2 mV below the operating point
+     1 ms after the ramp at tt.
+
+   The trim's sampled rows stand in ``signoff/pending``; the bench runs as at
+   229442f, with a four-minute time-out that ends a stuck run as a failure.
+   The cause lies in the operating point of qr_rx itself, whose gmin
+   stepping reports singular matrices at the bandgap's mirror and at the
+   LA channel's Miller node.
