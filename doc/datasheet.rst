@@ -74,7 +74,7 @@ only through the TIA channel's supply rejection.
 
 Each channel has a supply-good detector (qr_pgood). While VDD is below its
 rising threshold (1.48 to 1.55 V over the corners, 0.10 to 0.13 V of
-hysteresis, pgood testbench on the schematic, single runs after c270db5) or
+hysteresis, pgood testbench on the schematic, CI run at 295416c) or
 the channel is disabled, HOLD holds the channel's filter node
 REFF at VSS, so the first stage drives GATE to VDD and the pass device is
 off. Every power-up, on any supply ramp, is therefore the filter's soft start,
@@ -323,6 +323,16 @@ Not run or not met
 
 These checks are not run, or these targets are missed:
 
+- The trimmed accuracy of both outputs over line, load and the 30 mismatch
+  samples (``trim_accuracy_low``, ``trim_accuracy_high``,
+  ``la_trim_accuracy_low``, ``la_trim_accuracy_high``) and the code margin
+  (``trim_code_margin``) are not measured: the operating point of the whole
+  receiver supply with both channels on fails in some mismatch samples, so
+  those trim runs give no figures. The trim at every corner without
+  mismatch (``ref_function``) is met. The rows stand in
+  ``signoff/pending``, and ``doc/design_notes.rst`` records the three
+  changes tried.
+
 - Antenna and density rules are not run on the drawn core. The DRC check of
   the sign-off tool runs the kit's KLayout deck with the antenna rules
   aside, and density is met by the chip's fill, not by a block.
@@ -475,11 +485,31 @@ mismatch samples at every corner of the CI run at 0c43e3c, before the
 bandgap's second injection path, the coefficient read 6.7 to 33.6 ppm/K, and
 no row limits it.
 
-The curves of the LA step (``lastep``), the wake-up of the LA channel
-(``wake``) and VTAP of the 30 trimmed samples at tt (``vtap``) are written in
-``doc/plots.py`` but not drawn yet: they read the run folders of a whole
-sign-off run, and none has finished since the second output was built. The figures behind them are
-rows of the README's table of single testbench runs.
+VTAP of the 30 trimmed samples at tt (``vtap`` in ``doc/plots.py``) is not
+drawn: its trimtc runs stop in the same mismatch samples as the trim's.
+
+LA load step
+^^^^^^^^^^^^
+
+.. image:: lastep.png
+
+OUTLA steps from 0.6 to 6 mA in 1 us while OUT carries 3 mA, both on one
+supply pin through 0.5 Ohm with 1 nF. The plot reads the rxstep runs of the
+CI run at 295416c (``doc/plots.py --run``) and draws tt beside the corner
+with the largest undershoot, ss_hot with 38.8 mV against the 100 mV limit.
+OUT moves by at most 0.22 mV (ss_cold) against its 1 mV limit, through the
+shared supply pin and reference.
+
+Wake-up of the LA channel
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. image:: wake.png
+
+ENLA rises 30 us into the rxmodes run and falls 100 us later, with OUT on
+and no load on OUTLA. The plot reads the rxmodes runs of the CI run at
+295416c and draws tt beside the slowest wake, ss_cold, where OUTLA is within
+its band 2.5 us after ENLA rises (limit 50 us); after ENLA falls the
+pull-down takes OUTLA below 50 mV within 1.5 us at every corner.
 
 Core layout
 ^^^^^^^^^^^

@@ -4,14 +4,14 @@ Design review
 Each row below is a hazard of the regulator or of its verification: the case
 that fails without the fix, its severity, the fix as built, and the row, test
 or run that covers it. Figures in the Failing case column are estimates of the
-unfixed design unless a run is named. Figures in the Covered by column come
-from the CI run at commit 0c43e3c (``bash .ci/run`` in a fresh clone, which
-ran ``signoff run`` on ``signoff/quietrail.toml``, SIGNOFF OPEN on the ten
-pending rows whose parts are not built, and on
-``signoff/quietrail_core.toml``, SIGNOFF PASS), with qr_core extracted from
-its layout and the reference's blocks from their schematics. The regulator's
-figures of that run equal those of the earlier CI run at 45030c6, row for
-row. A row covered by reading alone says so.
+unfixed design unless a run is named. Figures in the Covered by column of
+R1 to R33 come from the CI run at commit 0c43e3c unless another run is named;
+those of the receiver supply's rows (R31, R32, R34 to R39) from the CI run at
+295416c. Both runs are ``bash .ci/run`` in a fresh clone, which runs
+``signoff run`` on ``signoff/quietrail.toml`` (SIGNOFF OPEN, at 295416c on
+the trim's five sampled rows alone) and on ``signoff/quietrail_core.toml``
+(SIGNOFF PASS), with qr_core extracted from its layout and the other blocks
+from their schematics. A row covered by reading alone says so.
 
 .. list-table::
    :header-rows: 1
@@ -361,8 +361,7 @@ row. A row covered by reading alone says so.
        operating point; with REFF at VSS the first stage lifts GATE itself.
      - ``rx_peak_fast``, ``rx_peak_la_fast``, ``rx_peak_slow`` and
        ``rx_peak_la_slow`` (at most 1.26 V) and the pgood rows at every
-       corner, single-testbench runs (``signoff sim``) at every corner after
-       c270db5; no whole CI run of the receiver supply has finished yet.
+       corner: 1.2027 V at most (ff_hot), CI run at 295416c.
    * - R32
      - medium
      - A reset of the latch alone would leave the shift register, and so
@@ -400,15 +399,14 @@ row. A row covered by reading alone says so.
        swings to VSS and steers a quarter mirror unit into A until k is
        released, so the injection scales with the core's current.
      - ``bgr_min_supply`` (at most 1.5 V, 30 samples at ss_cold and
-       ff_cold), ``signoff sim`` with 30 samples at both corners after
-       b10f5a7; no whole CI run of it has finished yet.
+       ff_cold): 1.351 V at worst (ss_cold), CI run at 295416c.
    * - R35
      - low
      - The reference added 34 uVrms in quadrature to OUT's noise at ff_hot
        (56.6 against 45.5 uVrms on the VREF pin), above its planned share.
      - The buffer's low-pass is 3 MOhm of rhigh with 12 pF.
-     - ``rx_noise_plan`` (at most 60 uVrms at every corner),
-       single-testbench runs at every corner after c270db5.
+     - ``rx_noise_plan`` (at most 60 uVrms at every corner): 49.0 uVrms at
+       ff_hot, CI run at 295416c.
    * - R36
      - low
      - The trim curves named five corners but showed three, and the spread
@@ -417,8 +415,8 @@ row. A row covered by reading alone says so.
        temperature for the 30 trimmed samples at tt with the spread of the
        box coefficient.
      - ``trim.png`` (``make plots`` at 3ec1876). ``vtap.png`` is written
-       in ``doc/plots.py`` and not drawn yet, because it reads the samples of
-       a whole sign-off run.
+       in ``doc/plots.py`` and not drawn: its trimtc runs stop in the same
+       mismatch samples as the trim's (README, Not run or not met).
    * - R37
      - medium
      - CI went from 7 to 38 minutes, and the LA channel's sampled rows as
@@ -428,10 +426,12 @@ row. A row covered by reading alone says so.
        cold corners alone, with its reason in the row; the README states
        CI's duration and its number of simulator runs.
      - The whole CI run at c270db5 was stopped after 28 minutes in the dc
-       testbench, whose cold corners needed gmin stepping at every point;
-       the dc grid was cut to its ends and middle, and ``make all`` no longer
-       repeats every testbench at tt. The README states the cost that
-       remains.
+       testbench, and the one at ed22071 did not finish within two hours.
+       The dc grid was cut to its ends and middle, the trim's temperature
+       sweep moved out of CI, and rxstart and rxstep run on longer steps.
+       The CI run at 295416c took 75 minutes on eight cores for about 690
+       simulator runs of the regulator and 150 of the core; the README
+       states the cost.
    * - R39
      - high
      - bgr_startup's figure, the time to come within 1 % of the run's own
@@ -439,6 +439,5 @@ row. A row covered by reading alone says so.
        its own final value at the end of the ramp.
      - bgrstart's final VTAP is held in every sample, and the minimum
        supply is a row of its own (R34).
-     - ``bgr_final`` (0.95 to 1.05 V, 30 samples at every corner), rows
-       written; run with 30 samples at ss_cold and ss_hot and 5 at the other
-       corners, schematic, before b10f5a7.
+     - ``bgr_final`` (0.95 to 1.05 V, 30 samples at every corner): 1.0222 V
+       at worst (ff_cold), CI run at 295416c.

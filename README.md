@@ -32,105 +32,61 @@ port on the chip's 1.2 V digital supply.
 
 ## Results
 
-### Receiver supply, single testbench runs
-
-The second output, the power modes, the supply-good hold, the bandgap's new
-start-up and the redrawn core have not yet been through a whole CI run. A
-whole run started at c270db5 was stopped after 28 minutes, still in the dc
-testbench (`doc/design_review.rst`, R37). The figures in this subsection come
-from single-testbench runs (`signoff sim`, no mismatch unless stated) at every
-corner between c270db5 and the final commit, with qr_core extracted from its
-layout and the other blocks from their schematics. The table after this
-subsection is the last complete CI run, which predates all of these parts.
-
-| Row | Limit | Worst | Corner | Range |
-|---|---|---|---|---|
-| OUTLA at 6 mA (la_function) | 1.176 to 1.224 V | 1.2011 V | ff_hot | 1.2004 to 1.2011 |
-| LA phase margin, 50 uA to 6 mA | >= 50 deg | 62.4 deg | ff_hot, 50 uA | 62.4 to 108.6 |
-| LA phase margin, no load | >= 45 deg | 56.9 deg | ff_hot | 56.9 to 75.6 |
-| LA crossover at 6 mA | >= 1.2 MHz | 1.63 MHz | ss_hot | 1.63 to 2.62 |
-| OUTLA noise, 10 kHz to 10 MHz, 6 mA | <= 300 uVrms | 44.1 uVrms | ss_hot | 33.1 to 44.1 |
-| OUTLA PSRR at DC, 6 mA | >= 50 dB | 63.4 dB | ss_hot | 63.4 to 70.5 |
-| OUTLA PSRR at 100 kHz, 6 mA | >= 20 dB | 23.1 dB | ss_hot | 23.1 to 27.1 |
-| OUT and OUTLA 1 ms after a 10 us ramp (rx_startup, rx_startup_la) | 1.176 to 1.224 V | 1.2013 / 1.2014 V | ss_cold | to 1.2027 |
-| Peaks of OUT and OUTLA, 10 us and 1 ms ramps | <= 1.26 V | 1.2027 V | ff_hot | |
-| OUTLA undershoot, 0.6 to 6 mA in 1 us | <= 100 mV | 38.6 mV | ss_hot | 22.0 to 38.6 |
-| OUT peak deviation during the LA step | <= 1 mV | 0.22 mV | ss_cold | 0.14 to 0.22 |
-| Supply current, off / TIA only / both, tt | <= 1 / 220 / 450 uA | 0.17 / 195.7 / 369.7 uA | tt | |
-| OUTLA in its band after ENLA rises | <= 50 us | 2.3 us | ss_hot | |
-| Supply-good rising and falling trip | 1.35 to 1.62 V, 1.3 to 1.5 V | 1.479 to 1.551 V, 1.365 to 1.447 V | | |
-| Output noise on the internal reference | <= 60 uVrms | 49.0 uVrms | ff_hot | 35.5 to 49.0 |
-| Bandgap lowest regulating supply, 30 samples | <= 1.5 V | 1.35 V | ss_cold | 1.16 to 1.35 |
-| OUTLA over line and load on the VREF pin, mean -/+ 3 sigma (30 samples) | 1.176 to 1.224 V | 1.1973 / 1.2062 V | ss_cold / ss_hot | |
-| Core area | <= 23,000 um2 | 21,317 um2 | | |
-
-The OUTLA accuracy comes from the dc testbench's 30 samples at every corner in
-the stopped run at c270db5, on its former grid of 55 points of line and load,
-which holds the 9 points of the present grid. The minimum supply comes from
-30-sample runs of the present testbench at both cold corners (1.343 to
-1.351 V at ss_cold). rxmodes ran in its present form at tt, ss_cold and
-ff_cold, and at ss_hot and ff_hot before its restart after EN was removed.
-rxstep ran in its present form at every corner. The drawn core ended SIGNOFF PASS in its own
-configuration at 60b09a1 (DRC clean, LVS match, core start-up 8.39 us worst
-over 30 samples at every corner). The new fault (pgood_sense_inverted),
-bgr_inputs_swapped (VTAP at 1.698 V) and the three faults that patch the
-drawn core were each shown caught at one corner; every patch applies to the
-final tree, but the faults check of a whole run has not been made since
-0c43e3c.
-
-### Last complete CI run
-
-Every figure below comes from the CI run of 2026-12-25 at commit 0c43e3c
-(`bash .ci/run` in a fresh clone, which calls `signoff run` on
-`signoff/quietrail.toml` and `signoff/quietrail_core.toml`). The core's
-configuration ended SIGNOFF PASS. The regulator's ended SIGNOFF OPEN: every
-row that fails is one of the ten in `signoff/pending`, whose parts (the second
-output, the receiver's start-up and the control register) are not built, and
-they read "not measured" below. The runs are at the five corners of the
-specification: tt (1.8 V, 27 C), ss_cold
-(1.7 V, -40 C), ss_hot (1.7 V, 105 C), ff_cold (1.9 V, -40 C) and ff_hot
-(1.9 V, 105 C), with the passives at their matching worst or best case. The
-table is printed by `doc/results.py --markdown` from the reports of that run,
-and the datasheet (`doc/datasheet.rst`) holds the same table. In the Source
-column, "extracted" means that qr_core ran as the netlist extracted from its
-layout (capacitance only), while qr_rcf, qr_pass, qr_miller and qr_fb, and on
-the internal reference the reference's blocks, ran from their schematics with
-estimated wire loads between the blocks. "schematic" marks the bandgap's own
-benches, which hold no drawn cell. "model" is the Verilog-A model with its
-parameters extracted from those blocks at the same corner.
+Every figure below comes from the CI run of 2026-12-26 at commit 295416c
+(`bash .ci/run` in a fresh clone with an empty HOME, which calls `signoff run`
+on `signoff/quietrail.toml` and `signoff/quietrail_core.toml`). It took 75
+minutes on eight cores (4482 s), 71 of them in the regulator's spec check.
+The core's configuration ended SIGNOFF PASS. The regulator's ended SIGNOFF
+OPEN: every row that fails stands in `signoff/pending`, and the only such
+rows are the trim's five sampled rows, whose runs give no figures in the
+mismatch samples where the operating point of the whole receiver supply
+fails (see Not run or not met). Its faults check caught 12 of 12 planted
+faults, and the core's 1 of 1. The runs are at the five corners of the
+specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
+105 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 105 C), with the passives
+and bipolars at their matching worst or best case and DVDD at 1.2, 1.08 and
+1.32 V; the level shifters' rows also run DVDD at both ends at every corner.
+The table is printed by `doc/results.py --markdown` from the reports of that
+run, and the datasheet (`doc/datasheet.rst`) holds the same table. In the
+Source column, "extracted" means that qr_core ran as the netlist extracted
+from its layout (capacitance only), while the other blocks ran from their
+schematics with estimated wire loads between them. "schematic" marks benches
+that hold no drawn cell; the control register's rows, so marked, come from
+Icarus and the OpenROAD flow. "model" is the Verilog-A model with its
+parameters extracted at the same corner.
 
 | Row | Limit | Worst | Corner | Range | Source |
 |---|---|---|---|---|---|
 | Output at 3 mA, typical | 1.176 to 1.224 V | 1.2006 V | tt |  | extracted |
 | Output at 3 mA | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 | extracted |
-| Lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1970 V | ss_cold |  | extracted |
-| Highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2066 V | ff_hot |  | extracted |
-| Output noise, 10 kHz to 10 MHz, 3 mA | <= 200 uVrms (stretch 120) | 45.4 uVrms | ff_hot | 33.7 to 45.4 | extracted |
+| Lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1975 V | ss_cold |  | extracted |
+| Highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2053 V | ff_hot |  | extracted |
+| Output noise, 10 kHz to 10 MHz, 3 mA | <= 200 uVrms (stretch 120) | 45.4 uVrms | ff_hot | 33.8 to 45.4 | extracted |
 | PSRR at DC, 3 mA | >= 50 dB | 63.8 dB | ss_hot | 63.8 to 71.1 | extracted |
 | PSRR at 100 kHz, 3 mA | >= 20 dB (stretch 26) | 26.2 dB | ss_hot | 26.2 to 30.2 | extracted |
-| Phase margin, 50 uA to 3 mA | >= 50 deg | 64.1 deg | ff_hot, 50 uA | 64.1 to 99.0 | extracted |
+| Phase margin, 50 uA to 3 mA | >= 50 deg | 63.9 deg | ff_hot, 50 uA | 63.9 to 98.8 | extracted |
 | Output 1 ms after a 10 us supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 | extracted |
-| Quiescent current, no load | <= 300 uA | 173.8 uA | tt |  | extracted |
-| Undershoot, 0.3 to 3 mA in 1 us | <= 100 mV | 27.1 mV | ss_hot | 14.4 to 27.1 | extracted |
-| Model PSRR error at 100 kHz, 3 mA | <= 3 dB | 0.04 dB | ff_cold | 0.01 to 0.04 | model and extracted |
+| Quiescent current, no load | <= 300 uA | 174.3 uA | tt |  | extracted |
+| Undershoot, 0.3 to 3 mA in 1 us | <= 100 mV | 27.2 mV | ss_hot | 14.5 to 27.2 | extracted |
+| Model PSRR error at 100 kHz, 3 mA | <= 3 dB | 0.03 dB | ff_cold | 0.00 to 0.03 | model and extracted |
 | Output at 3 mA on the trimmed internal reference, typical | 1.176 to 1.224 V | 1.2003 V | tt |  | extracted |
 | Output at 3 mA on the trimmed internal reference | 1.176 to 1.224 V | 1.1979 V | ss_cold | 1.1979 to 1.2003 | extracted |
-| Bandgap start-up from a 10 us ramp (30 seeds) | <= 20 us | 16.41 us | ss_hot |  | schematic |
-| Bandgap loop phase margin | >= 45 deg | 75.8 deg | ff_cold | 75.8 to 81.2 | schematic |
-| OUTLA at 6 mA, typical | 1.176 to 1.224 V | not measured |  |  | not run |
-| OUTLA at 6 mA | 1.176 to 1.224 V | not measured |  |  | not run |
-| LA channel phase margin, 50 uA to 6 mA | >= 50 deg | not measured |  |  | not run |
-| OUT 1 ms after a 10 us supply ramp, internal reference | 1.176 to 1.224 V | not measured |  |  | not run |
-| OUTLA 1 ms after a 10 us supply ramp, internal reference | 1.176 to 1.224 V | not measured |  |  | not run |
-| Control register testbench failures | <= 0 | not measured |  |  | not run |
-| Control register outputs unknown after reset | <= 0 | not measured |  |  | not run |
-| Control logic routing, DRC and antenna violations | <= 0 | not measured |  |  | not run |
-| Control logic setup slack, slow and fast corners | >= 0 ns | not measured |  |  | not run |
-| Control logic hold slack, slow and fast corners | >= 0 ns | not measured |  |  | not run |
-| Phase margin, no load | >= 45 deg | 59.4 deg | ff_hot, no load | 59.4 to 75.1 | extracted |
-| Loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot, 3 mA | 2.14 to 3.41 | extracted |
+| Bandgap start-up from a 10 us ramp (30 seeds) | <= 20 us | 14.71 us | ss_hot |  | schematic |
+| Bandgap loop phase margin | >= 45 deg | 75.6 deg | ff_cold | 75.6 to 81.1 | schematic |
+| OUTLA at 6 mA, typical | 1.176 to 1.224 V | 1.2006 V | tt |  | extracted |
+| OUTLA at 6 mA | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 | extracted |
+| LA channel phase margin, 50 uA to 6 mA | >= 50 deg | 62.4 deg | ff_hot, 50 uA | 62.4 to 108.6 | extracted |
+| OUT 1 ms after a 10 us supply ramp, qr_rx on the VREF pin | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 | extracted |
+| OUTLA 1 ms after a 10 us supply ramp, qr_rx on the VREF pin | 1.176 to 1.224 V | 1.2027 V | ff_hot | 1.2014 to 1.2027 | extracted |
+| Control register testbench failures | <= 0 | 0.00 | tt |  | schematic |
+| Control register outputs unknown after reset | <= 0 | 0.00 | tt |  | schematic |
+| Control logic routing, DRC and antenna violations | <= 0 | 0.00 | tt |  | schematic |
+| Control logic setup slack, slow and fast corners | >= 0 ns | 7.636 ns | tt |  | schematic |
+| Control logic hold slack, slow and fast corners | >= 0 ns | 0.137 ns | tt |  | schematic |
+| Phase margin, no load | >= 45 deg | 59.1 deg | ff_hot, no load | 59.1 to 74.9 | extracted |
+| Loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot, 3 mA | 2.14 to 3.40 | extracted |
 | First-stage polarity, GATE rise for FB 0.96 to 1.04 V | >= 0.5 V | 1.2816 V | ss_hot | 1.2816 to 1.5567 | extracted |
-| Reference filter time constant | <= 140 us | 119.5 us | ss_cold | 42.29 to 119.5 | extracted |
+| Reference filter time constant | <= 140 us | 119.5 us | ss_cold | 42.28 to 119.5 | extracted |
 | V(Rs) / T 20 us after the supply ramp | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
 | V(Rs) / T at 1 ms | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
 | Noise testbench operating point, output | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 | extracted |
@@ -139,12 +95,12 @@ parameters extracted from those blocks at the same corner.
 | PSRR testbench operating point, V(Rs) / T | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
 | Loop testbench operating point, output | 1.176 to 1.224 V | 1.2024 V | ff_hot, no load | 1.2004 to 1.2024 | extracted |
 | Loop testbench operating point, V(Rs) / T | 230 to 370 uV/K | 274 uV/K | ss_hot, no load | 274 to 320 | extracted |
-| Model loop crossover at 3 mA | >= 1.5 MHz | 2.15 MHz | ss_hot | 2.15 to 3.42 | model |
+| Model loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot | 2.14 to 3.41 | model |
 | Model PSRR at 100 kHz, 3 mA | >= 20 dB | 26.2 dB | ss_hot | 26.2 to 30.2 | model |
-| Line shift over its budget | 0.8 to 1.25 | 0.94 | ff_hot | 0.94 to 1.01 | extracted |
-| Load shift over its budget | 0.8 to 1.4 | 1.08 | ss_cold | 1.08 to 1.11 | extracted |
-| First-stage offset share, sigma (30 seeds) | 0.6 to 1.5 | 0.96 | tt |  | extracted |
-| Divider mismatch share, sigma (30 seeds) | 0.6 to 1.5 | 1.01 | tt |  | extracted |
+| Line shift over its budget | 0.8 to 1.25 | 0.94 | ss_hot | 0.94 to 0.97 | extracted |
+| Load shift over its budget | 0.8 to 1.4 | 1.07 | ss_hot | 1.07 to 1.11 | extracted |
+| First-stage offset share, sigma (30 seeds) | 0.6 to 1.5 | 1.04 | tt |  | extracted |
+| Divider mismatch share, sigma (30 seeds) | 0.6 to 1.5 | 1.08 | tt |  | extracted |
 | First-stage noise over its budget | 0.8 to 1.4 | 1.04 | ff_hot | 1.04 to 1.08 | extracted |
 | Divider noise over its budget | 0.8 to 1.25 | 1.01 | ff_cold | 1.01 to 1.02 | extracted |
 | Filter noise over its budget | 0.8 to 1.25 | 0.96 | ff_hot | 0.96 to 0.97 | extracted |
@@ -153,27 +109,102 @@ parameters extracted from those blocks at the same corner.
 | Bandgap loop testbench operating point, VTAP | 0.95 to 1.05 V | 0.9950 V | ss_cold | 0.9950 to 1.0015 | schematic |
 | Bandgap supply testbench operating point, VTAP | 0.95 to 1.05 V | 0.9950 V | ss_cold | 0.9950 to 1.0015 | schematic |
 | Reference supply current, EN low | <= 0.1 uA | 0.0018 uA | ff_hot | 0.0000 to 0.0018 | schematic |
-| Trimmed lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1937 V | ss_cold |  | extracted |
-| Trimmed highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2052 V | ss_hot |  | extracted |
-| Trim codes left to the nearer end of the range (30 seeds) | >= 2 | 13 | ss_cold |  | extracted |
-| Output noise, 10 kHz to 10 MHz, 3 mA, internal reference | <= 200 uVrms | 56.4 uVrms | ff_hot | 34.2 to 56.4 | extracted |
-| PSRR at DC, 3 mA, internal reference | >= 50 dB | 57.5 dB | ss_hot | 57.5 to 64.2 | extracted |
-| PSRR at 100 kHz, 3 mA, internal reference | >= 20 dB | 27.2 dB | ss_hot | 27.2 to 36.9 | extracted |
+| Trimmed lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | not measured |  |  | not run |
+| Trimmed highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | not measured |  |  | not run |
+| Trim codes left to the nearer end of the range (30 seeds) | >= 2 | not measured |  |  | not run |
+| Output noise, 10 kHz to 10 MHz, 3 mA, internal reference | <= 200 uVrms | 49.0 uVrms | ff_hot | 33.9 to 49.0 | extracted |
+| PSRR at DC, 3 mA, internal reference | >= 50 dB | 57.5 dB | ss_hot | 57.5 to 64.1 | extracted |
+| PSRR at 100 kHz, 3 mA, internal reference | >= 20 dB | 26.6 dB | ss_hot | 26.6 to 33.9 | extracted |
 | Internal-reference noise testbench operating point, output | 1.1 to 1.3 V | 1.1945 V | ss_cold | 1.1945 to 1.2027 | extracted |
 | Internal-reference PSRR testbench operating point, output | 1.1 to 1.3 V | 1.1945 V | ss_cold | 1.1945 to 1.2027 | extracted |
-| Core start-up from a 10 us ramp (30 seeds) | <= 20 us | 8.07 us | ss_hot |  | extracted, core alone |
-| Core area | reported | 28,836 um2 |  |  | layout |
+| Lowest OUTLA over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1973 V | ss_cold |  | extracted |
+| Highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2067 V | ff_hot |  | extracted |
+| Trimmed lowest OUTLA over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | not measured |  |  | not run |
+| Trimmed highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | not measured |  |  | not run |
+| Peak of OUT, 10 us supply ramp | <= 1.26 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 | extracted |
+| Peak of OUTLA, 10 us supply ramp | <= 1.26 V | 1.2027 V | ff_hot | 1.2014 to 1.2027 | extracted |
+| Peak of OUT, 1 ms supply ramp | <= 1.26 V | 1.2024 V | ff_hot | 1.1977 to 1.2024 | extracted |
+| Peak of OUTLA, 1 ms supply ramp | <= 1.26 V | 1.2027 V | ff_hot | 1.1979 to 1.2027 | extracted |
+| OUT 0.6 ms after a 1 ms supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.1977 to 1.2024 | extracted |
+| OUTLA 0.6 ms after a 1 ms supply ramp | 1.176 to 1.224 V | 1.2027 V | ff_hot | 1.1979 to 1.2027 | extracted |
+| OUTLA undershoot, 0.6 to 6 mA in 1 us | <= 100 mV | 38.8 mV | ss_hot | 22.0 to 38.8 | extracted |
+| OUT peak deviation during the LA step | <= 1 mV | 0.221 mV | ss_cold | 0.141 to 0.221 | extracted |
+| Supply current, off (EN low) | <= 1 uA | 0.1669 uA | tt |  | extracted |
+| Supply current, TIA only, no load | <= 220 uA | 195.7 uA | tt |  | extracted |
+| Supply current, both outputs, no load | <= 450 uA | 369.7 uA | tt |  | extracted |
+| OUTLA in its band after ENLA rises | <= 50 us | 2.50 us | ss_cold | 1.21 to 2.50 | extracted |
+| Peak of OUTLA after ENLA rises | <= 1.26 V | 1.2105 V | ff_hot | 1.1943 to 1.2105 | extracted |
+| OUTLA below 50 mV after ENLA falls | <= 100 us | 1.46 us | ss_hot | 0.66 to 1.46 | extracted |
+| OUT peak deviation while ENLA changes | <= 1 mV | 0.416 mV | ff_cold | 0.256 to 0.416 | extracted |
+| Highest OUT with EN low | <= 0.05 V | 0.0001 V | ff_hot | 0.0000 to 0.0001 | extracted |
+| Highest OUTLA with EN low | <= 0.05 V | 0.0001 V | ff_hot | -0.0000 to 0.0001 | extracted |
+| Supply-good rising threshold | 1.35 to 1.62 V | 1.5510 V | ff_hot | 1.4790 to 1.5510 | schematic |
+| Supply-good falling threshold | 1.3 to 1.5 V | 1.4470 V | ff_hot | 1.3650 to 1.4470 | schematic |
+| Supply-good hysteresis | >= 50 mV | 104.0 mV | ff_hot | 104.0 to 132.0 | schematic |
+| Supply-good detector current, EN high | <= 1 uA | 0.7 uA | ff_hot | 0.3 to 0.7 | schematic |
+| Supply-good detector current, EN low | <= 1 nA | 0.1683 nA | ff_hot | 0.0000 to 0.1683 | schematic |
+| LA channel phase margin, no load | >= 45 deg | 56.9 deg | ff_hot, no load | 56.9 to 75.6 | extracted |
+| LA channel loop crossover at 6 mA | >= 1.2 MHz | 1.63 MHz | ss_hot, 6 mA | 1.63 to 2.62 | extracted |
+| LA loop testbench operating point, OUTLA | 1.176 to 1.224 V | 1.2027 V | ff_hot, no load | 1.2004 to 1.2027 | extracted |
+| LA loop testbench operating point, V(Rs) / T | 230 to 370 uV/K | 274 uV/K | ss_hot, no load | 274 to 320 | extracted |
+| OUTLA noise, 10 kHz to 10 MHz, 6 mA | <= 300 uVrms | 44.1 uVrms | ss_hot | 33.1 to 44.1 | extracted |
+| OUTLA PSRR at DC, 6 mA | >= 50 dB | 63.4 dB | ss_hot | 63.4 to 70.5 | extracted |
+| OUTLA PSRR at 100 kHz, 6 mA | >= 20 dB | 23.1 dB | ss_hot | 23.1 to 27.1 | extracted |
+| LA testbench operating point, OUT | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 | extracted |
+| LA testbench operating point, V(Rs) / T | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
+| Bandgap lowest regulating supply on a 1 ms ramp (30 seeds) | <= 1.5 V | 1.3510 V | ss_cold |  | schematic |
+| Bandgap VTAP at the end of the start-up run (30 seeds) | 0.95 to 1.05 V | 1.0222 V | ff_cold |  | schematic |
+| Output noise on the internal reference, planned share | <= 60 uVrms | 49.0 uVrms | ff_hot | 33.9 to 49.0 | extracted |
+| Control register testbench frames | >= 2000 | 2017.0 | tt |  | schematic |
+| Level shifter resting high, rising delay | <= 20 ns | 5.488 ns |  | 2.311 to 5.488 | schematic |
+| Level shifter resting high, falling delay | <= 20 ns | 1.833 ns |  | 0.760 to 1.833 | schematic |
+| Level shifter resting high, static current | <= 20 nA | 1.122 nA |  | 0.006 to 1.122 | schematic |
+| Level shifter resting high, OUT from VDD without DVDD | <= 0.1 V | 0.000000 V |  | 0.000000 to 0.000000 | schematic |
+| Level shifter resting high, OUT from its level with DVDD first | <= 0.1 V | 0.000000 V |  | 0.000000 to 0.000000 | schematic |
+| Level shifter resting low, rising delay | <= 20 ns | 5.703 ns |  | 2.397 to 5.703 | schematic |
+| Level shifter resting low, falling delay | <= 20 ns | 1.857 ns |  | 0.768 to 1.857 | schematic |
+| Level shifter resting low, static current | <= 20 nA | 1.154 nA |  | 0.008 to 1.154 | schematic |
+| Level shifter resting low, OUT from VSS without DVDD | <= 0.1 V | 0.000000 V |  | 0.000000 to 0.000000 | schematic |
+| Level shifter resting low, OUT from its level with DVDD first | <= 0.1 V | 0.000000 V |  | 0.000000 to 0.000000 | schematic |
+| OUT after reset over the serial port's power-up | 1.176 to 1.224 V | 1.2019 V | tt |  | extracted |
+| OUTLA after reset over the serial port's power-up | 1.176 to 1.224 V | 1.2020 V | tt |  | extracted |
+| OUT on VTAP at code 32, loaded over the serial port | 1.146 to 1.254 V | 1.2015 V | tt |  | extracted |
+| OUT step per code, code 32 to 40 over the serial port | 1.45 to 1.97 mV | 1.6 mV | tt |  | extracted |
+| OUT step per code, code 32 to 24 over the serial port | 1.45 to 1.97 mV | 1.5 mV | tt |  | extracted |
+| SDO read-back bit errors, three frames | <= 0 | 0.00 | tt |  | extracted |
+| SDO read-back bits | >= 27 | 27.00 | tt |  | extracted |
+| OUT 1 ms after a supply ramp with DVDD at 0 V | 1.176 to 1.224 V | 1.2019 V | tt |  | extracted |
+| OUTLA 1 ms after a supply ramp with DVDD at 0 V | 1.176 to 1.224 V | 1.2020 V | tt |  | extracted |
+| Core start-up from a 10 us ramp (30 seeds) | <= 20 us | 8.39 us | ss_hot |  | extracted, core alone |
+| Core area, floorplan bound | <= 23000 um2 | 21,317 um2 |  |  | layout |
 
 The budget rows are ratios of simulated terms to the equations of
 `design/budget.py`, described in `doc/budget.rst`. The drawn core has zero DRC
 errors and matches its schematic in LVS. `layout/rules.py` measures the core's
-worst distance from N+ to a substrate tie as 16.99 um (LU.b allows 20 um) and
+worst distance from N+ to a substrate tie as 15.03 um (LU.b allows 20 um) and
 finds no wide-metal spacing violation.
+
+CI's cost: the regulator's configuration makes about 690 simulator runs (dc and
+trim 155 each, bgrstart 150, bgrmin 60, budget 35, loop and laloop 25 each, ls
+10, fifteen other testbenches at the five corners, and rxcosim, ctrl and flow
+once), and the core's 150 (corestart, 30 samples at five corners). The longest
+single runs are rxcosim (4 minutes), rxstart (3.5 minutes a corner) and bgrmin
+(2 minutes a sample); the trim's runs without figures end at their four-minute
+time-out, and on eight cores they add about 17 minutes to the run.
 
 ### Not run or not met
 
 These checks are not run, or these targets are missed:
 
+- The trimmed accuracy of both outputs over line, load and the 30 mismatch
+  samples (`trim_accuracy_low`, `trim_accuracy_high`, `la_trim_accuracy_low`,
+  `la_trim_accuracy_high`) and the trim's code margin (`trim_code_margin`)
+  are not measured. The operating point of the whole receiver supply with
+  both channels on fails in some mismatch samples (gmin and source stepping,
+  then the transient fallback), so the trim runs of those samples give no
+  figures and end at the bench's four-minute time-out; in the CI run at 295416c, 35 of the 150 sampled runs gave none (8 at tt, 5 at ss_cold, 7 at ss_hot, 7 at ff_cold and 8 at ff_hot). The trim
+  at every corner without mismatch (`ref_function`) is met. The rows stand in
+  `signoff/pending`; `doc/design_notes.rst` records the three changes tried.
 - Antenna and density rules are not run on the drawn core. signoff's DRC
   check runs the kit's KLayout deck with the antenna rules aside, and
   density is met by the chip's fill, not by a block.
@@ -181,73 +212,71 @@ These checks are not run, or these targets are missed:
   PMOS of the pass device's size (2000/0.45 um in 100 fingers, its drain
   driven to 1.2 V). That device is in no layout, because qr_pass is not
   drawn.
-- Only qr_core is drawn. qr_rcf, qr_pass, qr_miller, qr_fb, qr_pgood and
-  qr_miller_la run from their schematics with estimated wire loads, and the
-  core is extracted with capacitance only.
+- Only qr_core is drawn. qr_rcf, qr_pass, qr_miller, qr_fb, qr_pgood,
+  qr_miller_la, the reference's blocks (qr_bgr_open, qr_trim, qr_refbuf,
+  qr_refsel) and the level shifters run from their schematics with
+  estimated wire loads, and the core is extracted with capacitance only. The
+  bandgap's loop is therefore judged on the schematic alone.
+- The control logic is placed and routed by the OpenROAD flow on its own
+  (100 by 100 um, 100 cells, about two minutes), not drawn into the analog
+  layout. Its wiring corners scale the kit's one extraction model by 1.11
+  and 0.89, only the platform's KLayout deck with the density rules off is
+  run on it, and no LVS (the flow's `make lvs` fails as installed).
 - The plan aimed for a 2.2 MHz crossover at the slowest corner to give the
   26 dB PSRR stretch row some margin. The crossover reaches 2.14 MHz at
   ss_hot, where the stretch row still reads 26.2 dB.
 - Mismatch (30 fixed seeds) runs on the accuracy rows of both outputs, the
-  core's and the bandgap's start-up and the trim rows at every corner, on
-  the bandgap's minimum supply at ss_cold and ff_cold, and on the budget's
-  offset and divider shares at tt alone. Every other row, the bandgap's loop
-  and supply rejection, OUT's noise and rejection on the internal reference,
-  the LA channel's loop, noise and rejection and the mode changes among
-  them, runs without mismatch.
-- The dc and la testbenches run the two channels of qr_rx on one supply pin
-  and one VREF pin without qr_ref. With REFSEL low the selector only passes
-  the pin through a transmission gate into the 7.1 MOhm filters, and the
-  operating point of the whole qr_rx with REFSEL low failed at ss_hot and
-  ff_hot (`doc/design_notes.rst`). rxmodes runs the whole qr_rx on its
-  internal reference at code 32, and rxstart runs it on the VREF pin
-  from 0 V. The operating point of qr_rx fails at ff_cold with both
-  channels on and at ss_cold with the LA channel off, so rxnoise and rxpsrr
-  turn the LA channel off at the 1.9 V corners alone, and rxstep
-  starts from a 10 us supply ramp on the VREF pin and steps the LA load
-  1.2 ms later.
+  core's and the bandgap's start-up, the bandgap's final VTAP and the trim
+  rows at every corner, on the bandgap's minimum supply at ss_cold and
+  ff_cold, and on the budget's offset and divider shares at tt alone. Every
+  other row, the bandgap's loop and supply rejection, OUT's noise and
+  rejection on the internal reference, the LA channel's loop, noise and
+  rejection, the mode changes, the level shifters and the mixed-signal run
+  among them, runs without mismatch.
+- The dc and la testbenches run the two channels of the receiver supply on
+  one supply pin and one VREF pin without qr_ref, because the operating
+  point of the whole supply on the VREF pin fails at ss_hot and ff_hot
+  (`doc/design_notes.rst`). rxnoise and rxpsrr turn the LA channel off at
+  the 1.9 V corners alone, where the operating point with both channels on
+  fails; OUT's figures moved by less than 0.05 dB and 0.01 uVrms between the
+  two states at tt and ff_hot. rxstart, rxstep and rxcosim start from a
+  supply ramp and need no operating point of the whole supply.
 - The supply-good hold holds the filter node REFF at VSS but not GATE at
   VDD: a switch on GATE broke the operating point, and with REFF at VSS the
   first stage lifts GATE itself (`doc/design_notes.rst`).
-- bgrmin, rxstart and rxstep use trapezoidal integration with steps of at
-  most 0.1 us, where the other testbenches use gear: with gear or longer
-  steps the bandgap's PNPs stop slow ramps on 'timestep too small' at the
-  cold corners.
-- rxmodes does not restart qr_rx after EN falls. On gear the restart stopped
-  at ff_cold on 'timestep too small' in a bandgap PNP, and on trapezoidal
-  steps it ran for more than 24 minutes; the start-up of every block is
-  judged by rxstart's power-up instead.
-- CI's duration with these testbenches has not been measured: no whole run
-  finished in the session that built them. It makes about 860 simulator
-  runs (dc, trim and bgrstart 155 each, corestart 155, bgrmin 60, loop and
-  laloop 25 each), and the estimate from the single runs' times is 85 to
-  105 minutes on eight cores, most of it in the trim testbench (about two
-  minutes a sample) and bgrmin (about two minutes a sample).
-- The corner crossings (below) do not run the reference's or the receiver
-  supply's benches, which came after their run; their rows are judged at the
-  five locked corners only.
+- The supply ramps use trapezoidal integration where the other testbenches
+  use gear: bgrmin on steps of at most 0.1 us (with 0.25 us, 9 of 30 samples
+  stopped at ff_cold), rxstart on 1 us steps for its 10 us ramp and 0.25 us
+  for its 1 ms ramp, rxstep and rxcosim on 1 us steps. rxstep's figures on
+  1 us steps are within 0.3 mV of those on 0.1 us steps at every corner.
+- rxmodes does not restart the supply after EN falls. On gear the restart
+  stopped at ff_cold on 'timestep too small' in a bandgap PNP, and on
+  trapezoidal steps it ran for more than 24 minutes; the start-up of every
+  block is judged by rxstart's power-up instead.
+- The mixed-signal run (rxcosim) runs at tt alone, because it takes minutes;
+  the register has no process corner of its own, and the analog paths that
+  it drives are held at every corner by rxstart, trim and ls. The level
+  shifters run without mismatch and were checked on 1 us DVDD and 10 us VDD
+  ramps only; DVDD resting at an intermediate level was not run.
 - The corner crossings (`make crossings`, outside CI) run eight testbenches
-  at six crossings. In the run of 2026-12-25 recorded in
+  at six crossings and do not run the reference's or the receiver supply's
+  benches, which came after their run; those rows are judged at the five
+  locked corners only. In the run of 2026-12-25 recorded in
   `doc/crossings.rst` no row was missed, and PSRR at 100 kHz was 26.5 dB at
   its worst crossing (ff_hot_wcs). Skewed MOS corners (sf, fs), the other
   supply end, split passives, the model and budget testbenches and the
   accuracy rows are left out there, each for the reason given in the record.
-- The reference's blocks (qr_bgr_open, qr_trim, qr_refbuf, qr_refsel), the
-  supply-good detector and the LA channel's own parts are not drawn. They run from their schematics with estimated wire loads, so
-  the bandgap's loop is judged on the schematic alone.
 - The first-cut budget of qr_bgr_open, 20 uA with its 5 uA output, is
-  exceeded at the ff corners (21.9 uA at ff_cold and 23.7 uA at ff_hot on
-  the schematic, bgrloop's `iq_ua`, `doc/design_notes.rst`): the second
-  stage's current, which keeps the start-up from ringing, runs high there.
-  No row holds this budget.
+  exceeded at the ff corners (21.9 uA at ff_cold and 23.7 uA at ff_hot on the schematic, bgrloop's `iq_ua`,
+  `doc/design_notes.rst`): the second stage's current, which keeps the
+  start-up from ringing, runs high there. No row holds this budget.
 - The trim bench sweeps all 64 codes in one dc sweep and keeps the nearest,
   rather than a binary search with its neighbours; both end on the nearest
-  code, and the sweep is faster in ngspice.
-- VTAP's temperature coefficient after trim is printed by the trim bench
-  (`vtap_tc_ppm_k`) and limited by no row.
-- The rows of the control register (ctrl_*) and its flow (flow_*) are
-  locked but their parts are not built, so they stand in `signoff/pending`,
-  together with the level shifters, qr_ctrl, qr_rx's serial port and the
-  design-review fault R32.
+  code, and the sweep is faster in ngspice. VTAP's temperature coefficient
+  after trim is printed by the trimtc bench (`vtap_tc_ppm_k`), which runs
+  outside CI, and limited by no row.
+- The curves of the LA step, the wake-up and the trimmed VTAP over
+  temperature: the LA step and the wake-up are drawn from the run folders of the CI run at 295416c (`lastep.png`, `wake.png`); VTAP of the 30 trimmed samples (`vtap.png`) is not drawn, because its trimtc runs fail in the same samples as the trim.
 
 ![qr_core layout](doc/qr_core_layout.png)
 
@@ -298,7 +327,7 @@ Inside qr_rx the control nets EN, ENLA, REFSEL and T0..T5 are at VDD levels,
 from the level shifters. The analog benches run qr_rx_analog and drive them
 through 1 kOhm; `rxcosim` runs the whole qr_rx with the register. With EN low
 the bandgap, its start-up and the buffer are off, and the reference draws at
-most 0.0018 uA (`bgr_off_current`, CI run at 0c43e3c, schematic).
+most 0.0018 uA (`bgr_off_current`, CI run at 295416c, schematic).
 
 The serial port: while CSB is low, SDI is shifted in on SCK's rising edge
 (up to 20 MHz), first bit first, and SDO shifts out the previous contents.
