@@ -579,4 +579,10 @@ Operating point of the trim in mismatch samples
    229442f, with a four-minute time-out that ends a stuck run as a failure.
    The cause lies in the operating point of qr_rx itself, whose gmin
    stepping reports singular matrices at the bandgap's mirror and at the
-   LA channel's Miller node.
+   LA channel's Miller node. On the deck of tt sample 3 with qr_pgood
+   replaced by a hold tied low, the operating point converged at once and
+   the trim ran through, while the cell without its own nodeset still
+   failed (runs after 6392298). The detector's node det is set by
+   nanoampere currents and closed in a positive loop through the 140 um
+   hysteresis device, so a detector with a stiffer node is the change to
+   try next.
