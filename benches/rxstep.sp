@@ -2,7 +2,7 @@ quietrail rxstep: LA load 0.6 to 6 mA in 1 us, OUT at 3 mA on the same supply pi
 .include cells/qr_rx_analog.spice
 
 * supply pin of the receiver, through its rail, ramped from 0 V: the operating point of
-* the whole qr_rx fails at ss_cold with ENLA low and at ff_cold with ENLA high, so the
+* the whole receiver supply fails at ss_cold with ENLA low and at ff_cold with ENLA high, so the
 * run starts from a 10 us ramp and steps after 1.2 ms, ten filter time constants later
 vdd vpin 0 pwl(0 0 10u {vdd})
 rpin vpin vdd 0.5
