@@ -1,44 +1,50 @@
 .subckt qr_pgood VDD VSS EN HOLD
 
+* a supply detector with hysteresis. its high-impedance nodes tap and det move towards the
+* good state when pulled to VSS, as gmin stepping pulls every weak node: tap low turns the
+* pmos on, det low reads good. the first detector, a pmos pulling det high against a
+* resistor, was pulled the other way and failed the operating point of qr_rx in some
+* mismatch samples. the mirror's gate m still moves towards bad when pulled to VSS.
+
 * enable
 xeni enb EN VDD VDD sg13_hv_pmos w=1u l=0.45u
 xenn enb EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
-* supply divider, open at the bottom with EN low
-* every part is rhigh at one width, so the ratio holds over process and temperature
-xrt VDD tap VSS rhigh w=0.5u l=1704u b=0      ; 5.5 MOhm of 8, 190 nA at 1.5 V
-xrb tap bot VSS rhigh w=0.5u l=765u b=0
-xdiv bot EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+* supply divider, open at the top with EN low. tap then rests at VSS and the detector's
+* pmos fully on, so a wake with the supply already good starts from the good side.
+* every part is rhigh at one width, so the ratio holds over process and temperature.
+xdiv top enb VDD VDD sg13_hv_pmos w=1u l=0.45u  ; also the detector's source switch
+xrt top tap VSS rhigh w=0.5u l=1972u b=0        ; 9.6 MOhm in all, 190 nA at 1.8 V
+xrb2 tap mid VSS rhigh w=0.5u l=925u b=0        ; vsg 0.654 of VDD rising
+xrb1 mid VSS VSS rhigh w=0.5u l=120u b=0        ; shorted while good: vsg 0.681 of VDD, the hysteresis
 
-* detector
-* the trip is the detector's vsg at the pull-down's current over the divider's ratio.
-* rhigh draws more current hot than cold, and the pmos, at 2.5 uA a square just below its
-* zero-temperature point, loses vsg with heat, so the two nearly cancel (rise 1.48 to 1.55 V).
-xdet det tap VDD VDD sg13_hv_pmos w=0.75u l=20u
-xrpd det pd VSS rhigh w=0.5u l=2507u b=0      ; 8 MOhm, 90 nA at the inverter's threshold
-xpd pd EN VSS VSS sg13_hv_nmos w=1u l=0.45u
-* det rests high with EN low, so a wake with the supply already good makes no hold pulse
-xrst det EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u
-xcdet det VSS cap_cmim w=8u l=8u              ; 0.1 pF, slower than tap's fall at a wake
+* detector: the pmos's current, mirrored twice over, pulls det low against the pull-up.
+* the trip is the pmos's vsg at half the pull-up's current over the divider's ratio. rhigh
+* draws more current hot than cold, and the pmos, at 1.6 uA a square, under half its
+* zero-temperature density, loses vsg with heat, so the two nearly cancel: rising trip
+* 1.45 to 1.53 V over the corners. at 0.5 um wide it sat nearer that density and tripped
+* 220 mV higher at ff_hot than at ff_cold.
+xdet m tap top VDD sg13_hv_pmos w=1.1u l=40u    ; 45 nA at the trip
+xmd m m VSS VSS sg13_hv_nmos w=1u l=10u         ; long for matching
+xmo det m VSS VSS sg13_hv_nmos w=2u l=10u       ; 1:2, so the pmos needs half the pull-up's current
+* the pull-up's switch sits at VDD: at the resistor's far end its 0.15 pF to substrate,
+* charged to VDD while off, was shared onto det at a wake and made a hold pulse
+xpu pu enb VDD VDD sg13_hv_pmos w=1u l=0.45u
+xrpu pu det VSS rhigh w=0.5u l=3134u b=0        ; 10 MOhm, 90 nA at the trip with det near 0.57 V
+xdl det enb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; det rests low with EN low
+xcdet det VSS cap_cmim w=8u l=8u                ; 0.1 pF, det stays below 0.3 V while the mirror wakes
 
-* buffer, long devices for little current while det passes mid-supply
-xb1p detb det VDD VDD sg13_hv_pmos w=0.5u l=2u
-xb1n detb det VSS VSS sg13_hv_nmos w=0.5u l=2u
-xb2p good detb VDD VDD sg13_hv_pmos w=0.5u l=0.45u
-xb2n good detb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* buffer, long devices for little current while det passes its threshold
+xb1p good det VDD VDD sg13_hv_pmos w=0.5u l=2u
+xb1n good det VSS VSS sg13_hv_nmos w=0.5u l=2u
 
-* hysteresis: once det is high a little current is added to it, about 120 mV of supply.
-* fed to det and not to the divider, so the loop stays soft enough for the operating point.
-xhys det detb VDD VDD sg13_hv_pmos w=0.5u l=140u
+* hysteresis switch, driven from the buffer so that it moves only once det has crossed
+xhys mid good VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * hold unless enabled and good
 xhp1 HOLD EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u
 xhp2 HOLD good VDD VDD sg13_hv_pmos w=0.5u l=0.45u
 xhn1 HOLD EN hn VSS sg13_hv_nmos w=0.5u l=0.45u
 xhn2 hn good VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-
-* the detector latches, and gmin stepping alone can fall between its two states:
-* the operating point starts from the enabled, good state
-.nodeset v(det)=1.8 v(HOLD)=0
 
 .ends

@@ -73,8 +73,9 @@ of qr_rx feed through 0.5 Ohm with 1 nF, so a step of the LA load reaches OUT
 only through the TIA channel's supply rejection.
 
 Each channel has a supply-good detector (qr_pgood). While VDD is below its
-rising threshold (1.48 to 1.55 V over the corners, 0.10 to 0.13 V of
-hysteresis, pgood testbench on the schematic, CI run at 295416c) or
+rising threshold (1.45 to 1.53 V over the corners, 66 to 70 mV of
+hysteresis, at most 0.79 uA, pgood testbench on the schematic at the five corners,
+before the commit of the cell) or
 the channel is disabled, HOLD holds the channel's filter node
 REFF at VSS, so the first stage drives GATE to VDD and the pass device is
 off. Every power-up, on any supply ramp, is therefore the filter's soft start,

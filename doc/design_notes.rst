@@ -586,3 +586,64 @@ Operating point of the trim in mismatch samples
    nanoampere currents and closed in a positive loop through the 140 um
    hysteresis device, so a detector with a stiffer node is the change to
    try next.
+
+   The detector was redrawn (next note). With it, 29 of the 30 trim runs at
+   tt passed; the one left, sample 8, failed the fresh operating point of the
+   line and load grid at its first point (1.7 V, 50 uA), while the grid
+   started at the trim's own point (1.8 V, 3 mA), where the code search had
+   just converged, ran through. With the grid started there, samples 21 and
+   29 failed: 21 at its trimmed code 24 at the trim's point (a plain ``op``
+   there failed too, though the code search had passed through code 24), 29
+   at the search's first point, code 0; both converge at the reset code 32.
+   A deck that starts every sweep at code 32 and reaches the rest by
+   continuation then lost 10 of 30 samples at ss_cold, in the grid's jumps
+   from 3 mA to 50 uA and from 1.9 V with 6 mA to 1.7 V with 50 uA, and on a
+   path that changes one of them at a time with a point halfway between,
+   sample 3 at ss_cold failed its first operating point at code 32.
+   Nodesets on the bandgap's nodes, at their levels of the nominal run at
+   tt, made the failing operating points of samples 3 (ss_cold), 8 and 21
+   (tt) converge, but failed tt sample 26, which converges without them,
+   and at ss_cold, where the check's first point sits at -40 C, 9 of 30
+   samples. The trim now holds all of these: one swept source for code and
+   grid starting at code 32 at the trim's point, the code walked to the
+   trimmed one by continuation, the grid's path, and three tries of
+   nodesets (the bandgap at the corner's temperature, at 27 C, and none),
+   each without the transient fallback, which had run for over ten minutes.
+   All 30 samples at tt then gave figures; at ss_cold samples 17, 23 and 24
+   failed all three tries at the search's first point (27 C, 1.8 V, code
+   32). Sample 17 converges there with qr_pgood replaced by a released hold,
+   and with the LA channel off: in the redrawn detector the mirror's gate m
+   carries tens of nanoamperes at about 0.6 V, and gmin pulled low steals
+   that current, towards bad. A mirror node stiff against gmin is the next
+   change to try (runs before the commit of the deck).
+
+Supply-good detector against the operating point
+   Gmin stepping pulls every weak node towards VSS. In the first detector,
+   a PMOS pulled det high against 8 MOhm while the supply was good, so gmin
+   pulled det, and the hold with it, to the bad side, and the hysteresis
+   loop made the return a jump of the whole channel from held to
+   regulating. Without the hysteresis device the operating point of tt
+   sample 3 converged at once.
+
+   - An NMOS detector, det low while good, passed 27 of 30 trim runs at tt
+     (the samples that failed changed): its gate sat on the divider's tap,
+     which gmin pulls low, towards bad. Without its hysteresis switch the
+     failing sample converged.
+   - The detector is now a PMOS whose gate sits on the tap, its current
+     mirrored 1:2 into det against a 10 MOhm pull-up: a tap pulled low turns
+     the PMOS further on, and det pulled low reads good, so every weak node
+     moves towards good under gmin. The hysteresis switch shorts the foot
+     of the divider.
+   - A series NMOS that opened the PMOS's branch with EN low had its gate at
+     VDD and its source at the mirror's 0.73 V, and starved the mirror at
+     ss_cold: the falling trip read 1.495 V with 26 mV of hysteresis. The
+     divider's top switch now feeds the PMOS's source as well.
+   - With the pull-up's switch between resistor and det, the resistor's
+     0.15 pF to substrate, charged to VDD while off, was shared onto det at
+     a wake: HOLD rose for up to 5.6 us (ss_cold), long enough to empty the
+     LA channel's filter, which must stay charged for a fast wake. The
+     switch sits at VDD now; det stays below 0.3 V at the wake.
+
+   Rising trip 1.45 to 1.53 V, falling 1.38 to 1.46 V, hysteresis 66 to
+   70 mV, at most 0.78 uA (ff_hot), pgood testbench on the schematic at the
+   five corners, before the commit of the cell.

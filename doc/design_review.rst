@@ -354,11 +354,14 @@ from their schematics. A row covered by reading alone says so.
      - On a 1 ms supply ramp with the reference already present, OUT
        followed VDD to 1.272 V at ff_hot (1.250 V at tt) before the first
        stage could pull GATE up near 1.28 V.
-     - Each channel has a supply-good detector (qr_pgood, rising trip 1.48
-       to 1.55 V, falling 1.37 to 1.45 V) that holds the filter node REFF at
+     - Each channel has a supply-good detector (qr_pgood, rising trip 1.45
+       to 1.53 V, falling 1.38 to 1.46 V) that holds the filter node REFF at
        VSS until it trips, so every power-up is the filter's soft start. A
        hold switch on GATE was tried and removed, because it broke the
        operating point; with REFF at VSS the first stage lifts GATE itself.
+       The detector reads good from a low node, and its divider's tap moves
+       towards good when pulled to VSS, as gmin stepping pulls it
+       (``doc/design_notes.rst``).
      - ``rx_peak_fast``, ``rx_peak_la_fast``, ``rx_peak_slow`` and
        ``rx_peak_la_slow`` (at most 1.26 V) and the pgood rows at every
        corner: 1.2027 V at most (ff_hot), CI run at 295416c.

@@ -737,10 +737,13 @@ def trim_curves(folder, where):
     folder = Path(folder)
     figures = read_figures(folder / "command.log")
     code, vtap, tc = need(figures, ["code", "vtap_v", "vtap_tc_ppm_k"], where)
-    codes = read_curve(folder / "trim_codes.dat", ["out"])
+    # the search sweeps the codes from the reset code round, so they are put in order here
+    swept = read_curve(folder / "trim_codes.dat", ["code", "out"])
     temps = read_curve(folder / "trim_vtap.dat", ["vtap"])
+    order = np.argsort(swept["code"], kind="stable")
+    codes = {"scale": swept["code"][order], "out": swept["out"][order]}
     if len(codes["scale"]) != 64 or not np.array_equal(codes["scale"], np.arange(64)):
-        raise PlotError(f"{where}: the code sweep does not hold the codes 0 to 63")
+        raise PlotError(f"{where}: the code sweep does not hold each of the codes 0 to 63 once")
     if int(code) != int(np.argmin(abs(codes["out"] - 1.2))):
         raise PlotError(f"{where}: the run kept code {code:g}, not the nearest of its own sweep")
     return codes, temps, int(code), tc

@@ -268,8 +268,11 @@ def test_filter_limit_of_a_falling_reference_raises():
 
 def write_trim_run(folder, code=40, printed_code=None, codes=64, temps=30):
     folder.mkdir(exist_ok=True)
-    outputs = 1.2 + 1.7e-3 * (np.arange(codes) - code - 0.2)
-    (folder / "trim_codes.dat").write_text("".join(f"{index} {value:.9e}\n" for index, value in enumerate(outputs)))
+    # as the deck writes it: the sweep index and the code, the sweep index and OUT, from code 32 round
+    swept = (np.arange(codes) + 32) % 64
+    outputs = 1.2 + 1.7e-3 * (swept - code - 0.2)
+    (folder / "trim_codes.dat").write_text("".join(f"{index} {swept[index]} {index} {value:.9e}\n"
+                                                   for index, value in enumerate(outputs)))
     temperature = np.linspace(-40, 105, temps)
     vtap = 1.0 + 1e-6 * (temperature - 27) ** 2
     (folder / "trim_vtap.dat").write_text("".join(f"{t:.6e} {v:.9e}\n" for t, v in zip(temperature, vtap)))

@@ -110,6 +110,16 @@ def test_nearest_code_in_both_directions():
     assert trim.nearest_code(CODES, 1.2 + 1.7e-3 * (CODES - 40.6)) == 41
 
 
+def test_nearest_code_in_the_order_of_the_sweep():
+    # the search starts at the reset code and wraps round, as the deck sweeps it
+    rising = 1.2 + 1.7e-3 * (CODES - 40.3)
+    shift = -trim.MIDDLE
+    assert trim.nearest_code(np.roll(CODES, shift), np.roll(rising, shift)) == 40
+    # a tie between codes 40 and 41 goes to the lower, although 40 comes later in no order
+    tie = 1.2 + 1.7e-3 * abs(CODES - 40.5)
+    assert trim.nearest_code(np.roll(CODES, shift)[::-1], np.roll(tie, shift)[::-1]) == 40
+
+
 def test_curve_must_agree_with_the_printed_code():
     curve = (CODES, 1.2 + 1.7e-3 * (CODES - 40.3))
     assert dict(trim.figures(PRINTED, curve))["code"] == 40
@@ -117,11 +127,17 @@ def test_curve_must_agree_with_the_printed_code():
         trim.figures(PRINTED | {"code": 41}, curve)
 
 
-@pytest.mark.parametrize("curve", [(CODES[:-1], np.ones(trim.TOP)), (CODES[::-1], np.ones(trim.TOP + 1)),
+@pytest.mark.parametrize("curve", [(CODES[:-1], np.ones(trim.TOP)), (np.r_[CODES[:-1], 0], np.ones(trim.TOP + 1)),
                                    (CODES * 2, np.ones(trim.TOP + 1))])
 def test_a_sweep_of_other_codes_raises(curve):
     with pytest.raises(trim.TrimError):
         trim.nearest_code(*curve)
+
+
+def test_path_visits_every_grid_point_once_one_change_at_a_time():
+    assert sorted(trim.PATH) == [(supply, load) for supply in trim.SUPPLIES for load in range(len(trim.LOADS))]
+    for (supply, load), (next_supply, next_load) in zip(trim.PATH, trim.PATH[1:]):
+        assert (supply == next_supply) != (load == next_load)
 
 
 def test_supply_outside_the_grid_raises():
@@ -169,3 +185,31 @@ def test_no_temperature_sweep_by_default(tmp_path):
     figures = run_standin(tmp_path, 1.7e-3, 40.3)
     assert "vtap_tc_ppm_k" not in figures
     assert "dc temp" not in (tmp_path / "trim.sp").read_text()
+
+
+def test_a_failed_run_is_repeated_with_the_next_nodesets(tmp_path, monkeypatch, capsys):
+    # the first set names a subcircuit that does not exist, so ngspice stops on it
+    monkeypatch.setattr(trim, "nodesets", lambda temp, vdd: ["xbroken a b no_such_cell\n", ""])
+    header = tmp_path / "header.spice"
+    header.write_text(".param slope=1.7e-3 center=40.3 line=5e-3 bow=1e-6 shift=2e-3\n")
+    where = {"name": "standin", "header": header, "vdd": 1.7, "temp": 105, "folder": tmp_path}
+    figures = dict(trim.run(where, STANDIN, vtap="xdut.vtap"))
+    assert figures["code"] == nearest(1.7e-3, 40.3)
+    assert "nodeset 1 of 2 failed" in capsys.readouterr().err
+
+
+def test_the_last_failed_run_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "nodesets", lambda temp, vdd: ["xbroken a b no_such_cell\n"] * 2)
+    header = tmp_path / "header.spice"
+    header.write_text(".param slope=1.7e-3 center=40.3 line=5e-3 bow=1e-6 shift=2e-3\n")
+    where = {"name": "standin", "header": header, "vdd": 1.7, "temp": 105, "folder": tmp_path}
+    with pytest.raises(extract.ExtractError):
+        trim.run(where, STANDIN, vtap="xdut.vtap")
+
+
+def test_nodesets_at_the_corner_then_at_the_trim_then_none():
+    cold = trim.nodesets(-40, 1.7)
+    assert len(cold) == 3 and cold[-1] == trim.OUTPUTS
+    assert "xopen.a)=0.877" in cold[0] and "xopen.a)=0.750" in cold[1]
+    # at the trim's own conditions the first two are one
+    assert len(trim.nodesets(trim.TRIM_TEMP, trim.TRIM_SUPPLY)) == 2

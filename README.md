@@ -349,7 +349,12 @@ the first stage's offset and the divider's error together. The `trim` bench
 (`design/trim.py`) does this for one mismatch sample at one corner on one
 netlist: it sweeps every code at 27 C and 1.8 V, keeps the nearest code, and
 measures the trimmed die at the corner's own temperature and supply, over 1.7
-to 1.9 V and 50 uA to 3 mA. It prints the untrimmed output (code 32), the code,
+to 1.9 V and 50 uA to 3 mA. One swept source drives the code and the grid of
+supply and load: every sweep starts at code 32 at 1.8 V and 3 mA, the check
+walks the code to the trimmed one before it visits the grid's nine points one
+change at a time, and a run whose operating point fails is repeated once
+without the bandgap's nodesets (`doc/design_notes.rst`). It prints the
+untrimmed output (code 32), the code,
 its distance from the nearer end of the range, OUT and OUTLA. The `trimtc`
 bench (`design/trim.py --temperature`, outside CI) adds VTAP's temperature
 coefficient by the box method over -40 to 105 C at 1.8 V.
