@@ -74,8 +74,8 @@ only through the TIA channel's supply rejection.
 
 Each channel has a supply-good detector (qr_pgood). While VDD is below its
 rising threshold (1.45 to 1.53 V over the corners, 66 to 70 mV of
-hysteresis, at most 0.79 uA, pgood testbench on the schematic at the five corners,
-before the commit of the cell) or
+hysteresis, at most 0.8 uA, pgood testbench on the schematic, CI run at
+f356952) or
 the channel is disabled, HOLD holds the channel's filter node
 REFF at VSS, so the first stage drives GATE to VDD and the pass device is
 off. Every power-up, on any supply ramp, is therefore the filter's soft start,
@@ -187,7 +187,7 @@ The host samples SDO on SCK's rising edge, before the register moves it.
 these timings (0 failures, 0 unknown outputs), and the OpenROAD flow closes
 SCK at 20 MHz at the slow and fast corners with a 5 % derate (7.64 ns of setup
 and 0.137 ns of hold slack on the routed gates), both in the CI run at
-295416c. Each level shifter latches its input with a
+f356952. Each level shifter latches its input with a
 cross-coupled PMOS pair over NMOS pull-downs driven at DVDD, draws only
 leakage in either state, and while DVDD is absent a detector that conducts
 only when VDD exceeds DVDD by two PMOS thresholds pulls its latch to the rest

@@ -615,7 +615,11 @@ Operating point of the trim in mismatch samples
    and with the LA channel off: in the redrawn detector the mirror's gate m
    carries tens of nanoamperes at about 0.6 V, and gmin pulled low steals
    that current, towards bad. A mirror node stiff against gmin is the next
-   change to try (runs before the commit of the deck).
+   change to try (runs before the commit of the deck). In the CI run at
+   f356952, 5 of the 150 sampled runs failed all three tries, each at the
+   search's first point: ss_cold samples 17, 23 and 24, ff_cold sample 28
+   and ff_hot sample 25 (35 of 150 in the CI run at 295416c); 21 needed a
+   second try and 10 a third.
 
 Supply-good detector against the operating point
    Gmin stepping pulls every weak node towards VSS. In the first detector,

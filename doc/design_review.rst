@@ -7,8 +7,8 @@ or run that covers it. Figures in the Failing case column are estimates of the
 unfixed design unless a run is named. Figures in the Covered by column of
 R1 to R33 come from the CI run at commit 0c43e3c unless another run is named;
 those of the receiver supply's rows (R31, R32, R34 to R39) from the CI run at
-295416c. Both runs are ``bash .ci/run`` in a fresh clone, which runs
-``signoff run`` on ``signoff/quietrail.toml`` (SIGNOFF OPEN, at 295416c on
+f356952. Both runs are ``bash .ci/run`` in a fresh clone, which runs
+``signoff run`` on ``signoff/quietrail.toml`` (SIGNOFF OPEN, at f356952 on
 the trim's five sampled rows alone) and on ``signoff/quietrail_core.toml``
 (SIGNOFF PASS), with qr_core extracted from its layout and the other blocks
 from their schematics. A row covered by reading alone says so.
@@ -364,7 +364,7 @@ from their schematics. A row covered by reading alone says so.
        (``doc/design_notes.rst``).
      - ``rx_peak_fast``, ``rx_peak_la_fast``, ``rx_peak_slow`` and
        ``rx_peak_la_slow`` (at most 1.26 V) and the pgood rows at every
-       corner: 1.2027 V at most (ff_hot), CI run at 295416c.
+       corner: 1.2027 V at most (ff_hot), CI run at f356952.
    * - R32
      - medium
      - A reset of the latch alone would leave the shift register, and so
@@ -402,14 +402,14 @@ from their schematics. A row covered by reading alone says so.
        swings to VSS and steers a quarter mirror unit into A until k is
        released, so the injection scales with the core's current.
      - ``bgr_min_supply`` (at most 1.5 V, 30 samples at ss_cold and
-       ff_cold): 1.351 V at worst (ss_cold), CI run at 295416c.
+       ff_cold): 1.351 V at worst (ss_cold), CI run at f356952.
    * - R35
      - low
      - The reference added 34 uVrms in quadrature to OUT's noise at ff_hot
        (56.6 against 45.5 uVrms on the VREF pin), above its planned share.
      - The buffer's low-pass is 3 MOhm of rhigh with 12 pF.
      - ``rx_noise_plan`` (at most 60 uVrms at every corner): 49.0 uVrms at
-       ff_hot, CI run at 295416c.
+       ff_hot, CI run at f356952.
    * - R36
      - low
      - The trim curves named five corners but showed three, and the spread
@@ -432,9 +432,10 @@ from their schematics. A row covered by reading alone says so.
        testbench, and the one at ed22071 did not finish within two hours.
        The dc grid was cut to its ends and middle, the trim's temperature
        sweep moved out of CI, and rxstart and rxstep run on longer steps.
-       The CI run at 295416c took 75 minutes on eight cores for about 690
-       simulator runs of the regulator and 150 of the core; the README
-       states the cost.
+       The CI run at f356952 took 68 minutes on eight cores for about 690
+       simulator runs of the regulator and 150 of the core, a trim run
+       whose operating point fails being repeated up to three times; the
+       README states the cost.
    * - R39
      - high
      - bgr_startup's figure, the time to come within 1 % of the run's own
@@ -443,4 +444,4 @@ from their schematics. A row covered by reading alone says so.
      - bgrstart's final VTAP is held in every sample, and the minimum
        supply is a row of its own (R34).
      - ``bgr_final`` (0.95 to 1.05 V, 30 samples at every corner): 1.0222 V
-       at worst (ff_cold), CI run at 295416c.
+       at worst (ff_cold), CI run at f356952.

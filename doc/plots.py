@@ -800,7 +800,7 @@ def plot_vtap(context):
         axes.plot(temps["scale"], temps["vtap"] * 1e3, color="tab:blue", linewidth=0.7, alpha=0.6)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VTAP (mV)")
-    axes.set_title(f"Trimmed VTAP of {len(cases)} mismatch samples at tt, 1.8 V: box coefficient "
+    axes.set_title(f"Trimmed VTAP of {len(cases)} mismatch samples at tt, 1.8 V\nbox coefficient "
                    f"{coefficients.min():.1f} to {coefficients.max():.1f} ppm/K, "
                    f"mean {coefficients.mean():.1f}, sigma {coefficients.std(ddof=1):.1f}")
     finish(plt, figure, DOC / "vtap.png",

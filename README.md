@@ -32,15 +32,15 @@ port on the chip's 1.2 V digital supply.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 at commit 295416c
+Every figure below comes from the CI run of 2026-12-26 at commit f356952
 (`bash .ci/run` in a fresh clone with an empty HOME, which calls `signoff run`
-on `signoff/quietrail.toml` and `signoff/quietrail_core.toml`). It took 75
-minutes on eight cores (4482 s), 71 of them in the regulator's spec check.
+on `signoff/quietrail.toml` and `signoff/quietrail_core.toml`). It took 68
+minutes on eight cores (4070 s), 64 of them in the regulator's spec check.
 The core's configuration ended SIGNOFF PASS. The regulator's ended SIGNOFF
 OPEN: every row that fails stands in `signoff/pending`, and the only such
-rows are the trim's five sampled rows, whose runs give no figures in the
-mismatch samples where the operating point of the whole receiver supply
-fails (see Not run or not met). Its faults check caught 12 of 12 planted
+rows are the trim's five sampled rows, whose runs give no figures in the 5
+of 150 mismatch samples where the operating point of the whole receiver
+supply fails (see Not run or not met). Its faults check caught 12 of 12 planted
 faults, and the core's 1 of 1. The runs are at the five corners of the
 specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
 105 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 105 C), with the passives
@@ -86,7 +86,7 @@ parameters extracted at the same corner.
 | Phase margin, no load | >= 45 deg | 59.1 deg | ff_hot, no load | 59.1 to 74.9 | extracted |
 | Loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot, 3 mA | 2.14 to 3.40 | extracted |
 | First-stage polarity, GATE rise for FB 0.96 to 1.04 V | >= 0.5 V | 1.2816 V | ss_hot | 1.2816 to 1.5567 | extracted |
-| Reference filter time constant | <= 140 us | 119.5 us | ss_cold | 42.28 to 119.5 | extracted |
+| Reference filter time constant | <= 140 us | 119.4 us | ss_cold | 42.28 to 119.4 | extracted |
 | V(Rs) / T 20 us after the supply ramp | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
 | V(Rs) / T at 1 ms | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
 | Noise testbench operating point, output | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 | extracted |
@@ -97,8 +97,8 @@ parameters extracted at the same corner.
 | Loop testbench operating point, V(Rs) / T | 230 to 370 uV/K | 274 uV/K | ss_hot, no load | 274 to 320 | extracted |
 | Model loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot | 2.14 to 3.41 | model |
 | Model PSRR at 100 kHz, 3 mA | >= 20 dB | 26.2 dB | ss_hot | 26.2 to 30.2 | model |
-| Line shift over its budget | 0.8 to 1.25 | 0.94 | ss_hot | 0.94 to 0.97 | extracted |
-| Load shift over its budget | 0.8 to 1.4 | 1.07 | ss_hot | 1.07 to 1.11 | extracted |
+| Line shift over its budget | 0.8 to 1.25 | 0.94 | ff_hot | 0.94 to 0.96 | extracted |
+| Load shift over its budget | 0.8 to 1.4 | 1.08 | ss_cold | 1.08 to 1.11 | extracted |
 | First-stage offset share, sigma (30 seeds) | 0.6 to 1.5 | 1.04 | tt |  | extracted |
 | Divider mismatch share, sigma (30 seeds) | 0.6 to 1.5 | 1.08 | tt |  | extracted |
 | First-stage noise over its budget | 0.8 to 1.4 | 1.04 | ff_hot | 1.04 to 1.08 | extracted |
@@ -118,31 +118,31 @@ parameters extracted at the same corner.
 | Internal-reference noise testbench operating point, output | 1.1 to 1.3 V | 1.1945 V | ss_cold | 1.1945 to 1.2027 | extracted |
 | Internal-reference PSRR testbench operating point, output | 1.1 to 1.3 V | 1.1945 V | ss_cold | 1.1945 to 1.2027 | extracted |
 | Lowest OUTLA over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1973 V | ss_cold |  | extracted |
-| Highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2067 V | ff_hot |  | extracted |
+| Highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2070 V | ff_hot |  | extracted |
 | Trimmed lowest OUTLA over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | not measured |  |  | not run |
 | Trimmed highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | not measured |  |  | not run |
 | Peak of OUT, 10 us supply ramp | <= 1.26 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 | extracted |
 | Peak of OUTLA, 10 us supply ramp | <= 1.26 V | 1.2027 V | ff_hot | 1.2014 to 1.2027 | extracted |
-| Peak of OUT, 1 ms supply ramp | <= 1.26 V | 1.2024 V | ff_hot | 1.1977 to 1.2024 | extracted |
-| Peak of OUTLA, 1 ms supply ramp | <= 1.26 V | 1.2027 V | ff_hot | 1.1979 to 1.2027 | extracted |
-| OUT 0.6 ms after a 1 ms supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.1977 to 1.2024 | extracted |
-| OUTLA 0.6 ms after a 1 ms supply ramp | 1.176 to 1.224 V | 1.2027 V | ff_hot | 1.1979 to 1.2027 | extracted |
-| OUTLA undershoot, 0.6 to 6 mA in 1 us | <= 100 mV | 38.8 mV | ss_hot | 22.0 to 38.8 | extracted |
+| Peak of OUT, 1 ms supply ramp | <= 1.26 V | 1.2024 V | ff_hot | 1.1981 to 1.2024 | extracted |
+| Peak of OUTLA, 1 ms supply ramp | <= 1.26 V | 1.2027 V | ff_hot | 1.1982 to 1.2027 | extracted |
+| OUT 0.6 ms after a 1 ms supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.1981 to 1.2024 | extracted |
+| OUTLA 0.6 ms after a 1 ms supply ramp | 1.176 to 1.224 V | 1.2027 V | ff_hot | 1.1982 to 1.2027 | extracted |
+| OUTLA undershoot, 0.6 to 6 mA in 1 us | <= 100 mV | 38.5 mV | ss_hot | 22.0 to 38.5 | extracted |
 | OUT peak deviation during the LA step | <= 1 mV | 0.221 mV | ss_cold | 0.141 to 0.221 | extracted |
 | Supply current, off (EN low) | <= 1 uA | 0.1669 uA | tt |  | extracted |
 | Supply current, TIA only, no load | <= 220 uA | 195.7 uA | tt |  | extracted |
-| Supply current, both outputs, no load | <= 450 uA | 369.7 uA | tt |  | extracted |
-| OUTLA in its band after ENLA rises | <= 50 us | 2.50 us | ss_cold | 1.21 to 2.50 | extracted |
-| Peak of OUTLA after ENLA rises | <= 1.26 V | 1.2105 V | ff_hot | 1.1943 to 1.2105 | extracted |
+| Supply current, both outputs, no load | <= 450 uA | 369.9 uA | tt |  | extracted |
+| OUTLA in its band after ENLA rises | <= 50 us | 2.56 us | ss_cold | 1.21 to 2.56 | extracted |
+| Peak of OUTLA after ENLA rises | <= 1.26 V | 1.2107 V | ff_hot | 1.1943 to 1.2107 | extracted |
 | OUTLA below 50 mV after ENLA falls | <= 100 us | 1.46 us | ss_hot | 0.66 to 1.46 | extracted |
-| OUT peak deviation while ENLA changes | <= 1 mV | 0.416 mV | ff_cold | 0.256 to 0.416 | extracted |
+| OUT peak deviation while ENLA changes | <= 1 mV | 0.415 mV | ff_cold | 0.256 to 0.415 | extracted |
 | Highest OUT with EN low | <= 0.05 V | 0.0001 V | ff_hot | 0.0000 to 0.0001 | extracted |
 | Highest OUTLA with EN low | <= 0.05 V | 0.0001 V | ff_hot | -0.0000 to 0.0001 | extracted |
-| Supply-good rising threshold | 1.35 to 1.62 V | 1.5510 V | ff_hot | 1.4790 to 1.5510 | schematic |
-| Supply-good falling threshold | 1.3 to 1.5 V | 1.4470 V | ff_hot | 1.3650 to 1.4470 | schematic |
-| Supply-good hysteresis | >= 50 mV | 104.0 mV | ff_hot | 104.0 to 132.0 | schematic |
-| Supply-good detector current, EN high | <= 1 uA | 0.7 uA | ff_hot | 0.3 to 0.7 | schematic |
-| Supply-good detector current, EN low | <= 1 nA | 0.1683 nA | ff_hot | 0.0000 to 0.1683 | schematic |
+| Supply-good rising threshold | 1.35 to 1.62 V | 1.5250 V | ss_cold | 1.4490 to 1.5250 | schematic |
+| Supply-good falling threshold | 1.3 to 1.5 V | 1.4570 V | ss_cold | 1.3830 to 1.4570 | schematic |
+| Supply-good hysteresis | >= 50 mV | 66.0 mV | ff_cold | 66.0 to 70.0 | schematic |
+| Supply-good detector current, EN high | <= 1 uA | 0.8 uA | ff_hot | 0.3 to 0.8 | schematic |
+| Supply-good detector current, EN low | <= 1 nA | 0.1512 nA | ff_hot | 0.0000 to 0.1512 | schematic |
 | LA channel phase margin, no load | >= 45 deg | 56.9 deg | ff_hot, no load | 56.9 to 75.6 | extracted |
 | LA channel loop crossover at 6 mA | >= 1.2 MHz | 1.63 MHz | ss_hot, 6 mA | 1.63 to 2.62 | extracted |
 | LA loop testbench operating point, OUTLA | 1.176 to 1.224 V | 1.2027 V | ff_hot, no load | 1.2004 to 1.2027 | extracted |
@@ -189,8 +189,10 @@ trim 155 each, bgrstart 150, bgrmin 60, budget 35, loop and laloop 25 each, ls
 10, fifteen other testbenches at the five corners, and rxcosim, ctrl and flow
 once), and the core's 150 (corestart, 30 samples at five corners). The longest
 single runs are rxcosim (4 minutes), rxstart (3.5 minutes a corner) and bgrmin
-(2 minutes a sample); the trim's runs without figures end at their four-minute
-time-out, and on eight cores they add about 17 minutes to the run.
+(2 minutes a sample). A trim run whose operating point fails is repeated with
+other nodesets, up to three tries of about a minute each: in the CI run at
+f356952, 21 of the 150 sampled runs needed a second try, 10 a third, and 5
+failed all three.
 
 ### Not run or not met
 
@@ -200,11 +202,17 @@ These checks are not run, or these targets are missed:
   samples (`trim_accuracy_low`, `trim_accuracy_high`, `la_trim_accuracy_low`,
   `la_trim_accuracy_high`) and the trim's code margin (`trim_code_margin`)
   are not measured. The operating point of the whole receiver supply with
-  both channels on fails in some mismatch samples (gmin and source stepping,
-  then the transient fallback), so the trim runs of those samples give no
-  figures and end at the bench's four-minute time-out; in the CI run at 295416c, 35 of the 150 sampled runs gave none (8 at tt, 5 at ss_cold, 7 at ss_hot, 7 at ff_cold and 8 at ff_hot). The trim
-  at every corner without mismatch (`ref_function`) is met. The rows stand in
-  `signoff/pending`; `doc/design_notes.rst` records the three changes tried.
+  both channels on still fails in some mismatch samples: in the CI run at
+  f356952, 5 of the 150 sampled trim runs (ss_cold samples 17, 23 and 24,
+  ff_cold sample 28, ff_hot sample 25) failed all three tries of nodesets at
+  the code search's first point, in gmin and source stepping, and gave no
+  figures, against 35 of 150 in the CI run at 295416c. All 30 runs at tt
+  and the trim at every corner without mismatch (`ref_function`) pass. The
+  supply-good detector was redrawn for this, and the trim bench reaches
+  every code and grid point by continuation; in a failing sample at
+  ss_cold the operating point converges with the detector replaced by a
+  released hold, which points at the detector's current mirror. The rows
+  stand in `signoff/pending`; `doc/design_notes.rst` records what was tried.
 - Antenna and density rules are not run on the drawn core. signoff's DRC
   check runs the kit's KLayout deck with the antenna rules aside, and
   density is met by the chip's fill, not by a block.
@@ -327,7 +335,7 @@ Inside qr_rx the control nets EN, ENLA, REFSEL and T0..T5 are at VDD levels,
 from the level shifters. The analog benches run qr_rx_analog and drive them
 through 1 kOhm; `rxcosim` runs the whole qr_rx with the register. With EN low
 the bandgap, its start-up and the buffer are off, and the reference draws at
-most 0.0018 uA (`bgr_off_current`, CI run at 295416c, schematic).
+most 0.0018 uA (`bgr_off_current`, CI run at f356952, schematic).
 
 The serial port: while CSB is low, SDI is shifted in on SCK's rising edge
 (up to 20 MHz), first bit first, and SDO shifts out the previous contents.
