@@ -488,8 +488,16 @@ mismatch samples at every corner of the CI run at 0c43e3c, before the
 bandgap's second injection path, the coefficient read 6.7 to 33.6 ppm/K, and
 no row limits it.
 
-VTAP of the 30 trimmed samples at tt (``vtap`` in ``doc/plots.py``) is not
-drawn: its trimtc runs stop in the same mismatch samples as the trim's.
+.. image:: vtap.png
+
+VTAP of the 30 trimmed mismatch samples at tt over -40 to 105 C at 1.8 V,
+each trimmed at 27 C: the box coefficient spans 8.3 to 19.2 ppm/K (mean
+13.4, sigma 3.0). At 27 C the trimmed VTAPs spread over about 6 mV, since
+the trim sets OUT and so also takes out the first stage's offset and the
+divider's error. Extracted qr_core with the reference's
+blocks from their schematics, ``make plots`` at commit 5947d97; 5 of the 30
+runs needed the trim's second try of nodesets. Before 5947d97 the trimtc
+testbench lacked its cell list and none of its runs simulated.
 
 LA load step
 ^^^^^^^^^^^^

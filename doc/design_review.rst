@@ -417,9 +417,8 @@ from their schematics. A row covered by reading alone says so.
      - One corner of each process in the trim curve, and VTAP against
        temperature for the 30 trimmed samples at tt with the spread of the
        box coefficient.
-     - ``trim.png`` (``make plots`` at 3ec1876). ``vtap.png`` is written
-       in ``doc/plots.py`` and not drawn: its trimtc runs stop in the same
-       mismatch samples as the trim's (README, Not run or not met).
+     - ``trim.png`` (``make plots`` at 3ec1876) and ``vtap.png`` (``make
+       plots`` at 5947d97: 8.3 to 19.2 ppm/K over the 30 samples).
    * - R37
      - medium
      - CI went from 7 to 38 minutes, and the LA channel's sampled rows as

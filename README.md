@@ -284,7 +284,7 @@ These checks are not run, or these targets are missed:
   after trim is printed by the trimtc bench (`vtap_tc_ppm_k`), which runs
   outside CI, and limited by no row.
 - The curves of the LA step, the wake-up and the trimmed VTAP over
-  temperature: the LA step and the wake-up are drawn from the run folders of the CI run at 295416c (`lastep.png`, `wake.png`); VTAP of the 30 trimmed samples (`vtap.png`) is not drawn, because its trimtc runs fail in the same samples as the trim.
+  temperature: the LA step and the wake-up are drawn from the run folders of the CI run at 295416c (`lastep.png`, `wake.png`); VTAP of the 30 trimmed samples at tt (`vtap.png`, box coefficient 8.3 to 19.2 ppm/K) is drawn by `make plots` at 5947d97; before that commit the trimtc testbench lacked its cell list and none of its runs simulated.
 
 ![qr_core layout](doc/qr_core_layout.png)
 
