@@ -202,8 +202,6 @@ def nodesets(temp, vdd):
     return list(dict.fromkeys(tries))
 
 
-
-
 class TrimError(Exception):
     pass
 
