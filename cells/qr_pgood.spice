@@ -18,7 +18,7 @@ xrt top tap VSS rhigh w=0.5u l=1972u b=0        ; 9.6 MOhm in all, 190 nA at 1.8
 xrb2 tap mid VSS rhigh w=0.5u l=925u b=0        ; vsg 0.654 of VDD rising
 xrb1 mid VSS VSS rhigh w=0.5u l=120u b=0        ; shorted while good: vsg 0.681 of VDD, the hysteresis
 
-* detector: the pmos's current, mirrored twice over, pulls det low against the pull-up.
+* detector: the pmos's current, mirrored at twice its size, pulls det low against the pull-up.
 * the trip is the pmos's vsg at half the pull-up's current over the divider's ratio. rhigh
 * draws more current hot than cold, and the pmos, at 1.6 uA a square, under half its
 * zero-temperature density, loses vsg with heat, so the two nearly cancel: rising trip
