@@ -619,7 +619,10 @@ Operating point of the trim in mismatch samples
    f356952, 5 of the 150 sampled runs failed all three tries, each at the
    search's first point: ss_cold samples 17, 23 and 24, ff_cold sample 28
    and ff_hot sample 25 (35 of 150 in the CI run at 295416c); 21 needed a
-   second try and 10 a third.
+   second try and 10 a third. On the decks of the third try at ss_cold, a
+   mirror of 10/2 and 20/2 um in place of 1/10 and 2/10 um, which puts m
+   lower, let samples 17 and 24 converge but not 23 (runs after e8734e5;
+   the change is not in the cell, and its trip points were not measured).
 
 Supply-good detector against the operating point
    Gmin stepping pulls every weak node towards VSS. In the first detector,
