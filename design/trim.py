@@ -41,8 +41,8 @@ TEMPERATURE_FIGURES = ("vtap_max_v", "vtap_min_v", "vtap_mean_v")
 
 # Every separate operating point of the bandgap needs gmin stepping (about 3 s), while
 # a dc sweep continues from its last point. The code and the line and load grid are
-# therefore swept sources, and the code is the nearest of all 64 rather than a binary
-# search over separate operating points.
+# therefore driven by one swept source (see DECK), and the code is the nearest of all 64
+# rather than a binary search over separate operating points.
 #
 # The reference over temperature is run only with --temperature, for the datasheet: its
 # eleven operating points took more time than the rest of the deck together.

@@ -624,6 +624,18 @@ Operating point of the trim in mismatch samples
    lower, let samples 17 and 24 converge but not 23 (runs after e8734e5;
    the change is not in the cell, and its trip points were not measured).
 
+   The retries of the trim bench stand in for an operating point of qr_rx
+   that converges from any start; they are a testbench's measure, not the
+   circuit's fix.
+
+trimtc without its cells
+   The trimtc testbench, the trim with VTAP over temperature that draws
+   ``vtap.png``, had no cell list in ``signoff/quietrail.toml`` from
+   295416c on, so every run stopped on the unknown subcircuit qr_trim, and
+   the README blamed the trim's failing operating points for the missing
+   curve. It now lists the trim's cells; its 30 samples at tt ran through
+   (``make plots`` at 5947d97).
+
 Supply-good detector against the operating point
    Gmin stepping pulls every weak node towards VSS. In the first detector,
    a PMOS pulled det high against 8 MOhm while the supply was good, so gmin
