@@ -284,7 +284,7 @@ These checks are not run, or these targets are missed:
   after trim is printed by the trimtc bench (`vtap_tc_ppm_k`), which runs
   outside CI, and limited by no row.
 - The curves of the LA step, the wake-up and the trimmed VTAP over
-  temperature: the LA step and the wake-up are drawn from the run folders of the CI run at 295416c (`lastep.png`, `wake.png`); VTAP of the 30 trimmed samples at tt (`vtap.png`, box coefficient 8.3 to 19.2 ppm/K) is drawn by `make plots` at 5947d97; before that commit the trimtc testbench lacked its cell list and none of its runs simulated.
+  temperature: the LA step and the wake-up are drawn from the run folders of the CI run at 295416c (`lastep.png`, `wake.png`); VTAP of the 30 trimmed samples at tt (`vtap.png`, box coefficient 8.3 to 19.2 ppm/K) is drawn by `make plots` at 5947d97 with qr_core extracted; before that commit the trimtc testbench lacked its cell list and none of its runs simulated.
 
 ![qr_core layout](doc/qr_core_layout.png)
 
@@ -360,8 +360,9 @@ measures the trimmed die at the corner's own temperature and supply, over 1.7
 to 1.9 V and 50 uA to 3 mA. One swept source drives the code and the grid of
 supply and load: every sweep starts at code 32 at 1.8 V and 3 mA, the check
 walks the code to the trimmed one before it visits the grid's nine points one
-change at a time, and a run whose operating point fails is repeated once
-without the bandgap's nodesets (`doc/design_notes.rst`). It prints the
+change at a time, and a run whose operating point fails is repeated with the
+bandgap's nodesets at 27 C and then without them, three tries at most
+(`doc/design_notes.rst`). It prints the
 untrimmed output (code 32), the code,
 its distance from the nearer end of the range, OUT and OUTLA. The `trimtc`
 bench (`design/trim.py --temperature`, outside CI) adds VTAP's temperature
