@@ -45,6 +45,8 @@ RUNS = [
     ("qr_ldo", "quietrail", "psrr", 0),
     ("qr_ldo", "quietrail", "noise", 0),
     ("qr_ldo", "quietrail", "loadstep", 0),
+    ("qr_pgood", "quietrail", "pgood", 30),
+    ("qr_rx", "quietrail", "rxstart", 0),
 ]
 
 # figures shown in the record, of those that each bench prints
@@ -57,6 +59,8 @@ FIGURES = {
     "psrr": ("dc_db", "f100k_db", "worst_db", "worst_mhz"),
     "noise": ("vn_uvrms", "vn100k_nv"),
     "loadstep": ("undershoot_mv", "overshoot_mv"),
+    "pgood": ("rise_v", "fall_v", "hysteresis_mv", "iq_ua"),
+    "rxstart": ("vout_v", "vout_la_v", "peak_fast_v", "peak_la_fast_v", "peak_slow_v", "peak_la_slow_v"),
 }
 
 LEFT_OUT = [
@@ -78,6 +82,12 @@ LEFT_OUT = [
     ("Bipolar corners (hbt) apart from the passives",
      "Not run. hbt moves with res and cap in every crossing, as in the locked corners, so the bipolar "
      "devices never sit at the other end from the resistors and capacitors."),
+    ("Blocks of the reference, the LA channel and the control port",
+     "Not run one by one. The testbenches of qr_bgr_open, qr_trim, qr_refbuf, qr_refsel, qr_miller_la, "
+     "the level shifters and qr_ctrl (bgrloop, bgrstart, bgrpsrr, bgrmin, trim, la, laloop, rxstep, "
+     "rxmodes, ls, ctrl) run at the locked corners only. rxstart starts the whole qr_rx at every "
+     "crossing, with the bandgap enabled and both channels on the VREF pin, and judges the two outputs "
+     "and their peaks."),
     ("Testbench model",
      "Not run. Its rows judge the Verilog-A model against the transistors at the locked corners, not a "
      "block. The transistors' PSRR at every crossing is in the psrr runs."),
@@ -395,10 +405,12 @@ def record(results, rows, started, revision):
         f"It holds the run started {started:%Y-%m-%d %H:%M} UTC at commit {revision}, in which "
         f"{netlist_sentence(kinds) if kinds else 'no run left a netlist'}.",
         "",
-        "Each block's shortest testbench, and the whole regulator's psrr, noise and load-step testbenches, "
-        "run once at every crossing below. signoff judges the figures against the locked rows and the "
+        "The shortest testbench of each block of the TIA channel and of the supply-good detector, the "
+        "whole regulator's psrr, noise and load-step testbenches, and the start-up of the whole qr_rx run "
+        "once at every crossing below. signoff judges the figures against the locked rows and the "
         "project's own rows of the configuration, with the crossings added as corners. The core's start-up "
-        "row keeps its 30 mismatch samples, and every other testbench runs without mismatch. Rows that the "
+        "row and the supply-good trips keep their 30 mismatch samples, and every other testbench runs "
+        "without mismatch. Rows that the "
         "specification sets at the typical corner alone are judged for reference and are not counted as "
         "misses, and stretch rows gate nothing. signoff's verdicts read \"on the schematic\" wherever any "
         "cell of a run is simulated from its schematic.",

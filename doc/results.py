@@ -114,6 +114,8 @@ TITLES = {
     "modes_restart_la": "OUTLA 1 ms after EN rises",
     "pgood_rise": "Supply-good rising threshold",
     "pgood_fall": "Supply-good falling threshold",
+    "pgood_rise_samples": "Supply-good rising threshold (30 seeds)",
+    "pgood_fall_samples": "Supply-good falling threshold (30 seeds)",
     "pgood_hysteresis": "Supply-good hysteresis",
     "pgood_current": "Supply-good detector current, EN high",
     "pgood_off_current": "Supply-good detector current, EN low",
