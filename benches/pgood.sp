@@ -5,7 +5,10 @@ vsup vdd 0 {vdd}
 * EN follows the supply, gain 0 for the off state
 een ven 0 vdd 0 1
 ren ven en 1k
-xdut vdd 0 en hold qr_pgood
+* the channel's reference, already present
+vref vr 0 1.0
+rsrc vr ref 10k
+xdut vdd 0 en ref hold qr_pgood
 
 .control
 op

@@ -14,7 +14,7 @@ xenn enb EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xpdo OUT enb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * supply-good hold on the filter, as in the tia channel
-xpg VDD VSS EN hold qr_pgood
+xpg VDD VSS EN VREF hold qr_pgood
 * the filter is emptied only while enabled, so it stays charged with EN low and a wake is fast.
 * both devices are long and narrow because 7.1 MOhm turns a nanoampere into 7 mV at OUT.
 xhr REFF hold hr VSS sg13_hv_nmos w=0.5u l=4u

@@ -1,45 +1,48 @@
-.subckt qr_pgood VDD VSS EN HOLD
+.subckt qr_pgood VDD VSS EN REF HOLD
 
-* a supply detector with hysteresis. its high-impedance nodes tap and det move towards the
-* good state when pulled to VSS, as gmin stepping pulls every weak node: tap low turns the
-* pmos on, det low reads good. the first detector, a pmos pulling det high against a
-* resistor, was pulled the other way and failed the operating point of qr_rx in some
-* mismatch samples. the mirror's gate m still moves towards bad when pulled to VSS.
+* the supply is good once its divided value exceeds the channel's own reference, so the
+* trip is REF times a ratio of rhigh segments and follows neither the mos nor the sheet
+* resistance
 
 * enable
 xeni enb EN VDD VDD sg13_hv_pmos w=1u l=0.45u
 xenn enb EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
-* supply divider, open at the top with EN low. tap then rests at VSS and the detector's
-* pmos fully on, so a wake with the supply already good starts from the good side.
-* every part is rhigh at one width, so the ratio holds over process and temperature.
-xdiv top enb VDD VDD sg13_hv_pmos w=1u l=0.45u  ; also the detector's source switch
-xrt top tap VSS rhigh w=0.5u l=1972u b=0        ; 9.6 MOhm in all, 190 nA at 1.8 V
-xrb2 tap mid VSS rhigh w=0.5u l=925u b=0        ; vsg 0.654 of VDD rising
-xrb1 mid VSS VSS rhigh w=0.5u l=120u b=0        ; shorted while good: vsg 0.681 of VDD, the hysteresis
+* supply divider, open at the foot with EN low, so tap rests at VDD
+xrt VDD tap VSS rhigh w=0.5u l=1000u b=0        ; 3.0 MOhm, tap at 2/3 of VDD while held
+xrb2 tap mid VSS rhigh w=0.5u l=2000u b=0       ; rising trip 1.5 REF
+xrb1 mid foot VSS rhigh w=0.5u l=330u b=0       ; in circuit while good: falling trip 1.43 REF
+xdiv foot EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+xhys mid HOLD foot VSS sg13_hv_nmos w=0.5u l=0.45u  ; shorts xrb1 while held, the hysteresis
 
-* detector: the pmos's current, mirrored at twice its size, pulls det low against the pull-up.
-* the trip is the pmos's vsg at half the pull-up's current over the divider's ratio. rhigh
-* draws more current hot than cold, and the pmos, at 1.6 uA a square, under half its
-* zero-temperature density, loses vsg with heat, so the two nearly cancel: rising trip
-* 1.45 to 1.53 V over the corners. at 0.5 um wide it sat nearer that density and tripped
-* 220 mV higher at ff_hot than at ff_cold.
-xdet m tap top VDD sg13_hv_pmos w=1.1u l=40u    ; 45 nA at the trip
-xmd m m VSS VSS sg13_hv_nmos w=1u l=10u         ; long for matching
-xmo det m VSS VSS sg13_hv_nmos w=2u l=10u       ; 1:2, so the pmos needs half the pull-up's current
-* the pull-up's switch sits at VDD: at the resistor's far end its 0.15 pF to substrate,
-* charged to VDD while off, was shared onto det at a wake and made a hold pulse
-xpu pu enb VDD VDD sg13_hv_pmos w=1u l=0.45u
-xrpu pu det VSS rhigh w=0.5u l=3134u b=0        ; 10 MOhm, 90 nA at the trip with det near 0.57 V
-xdl det enb VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; det rests low with EN low
-xcdet det VSS cap_cmim w=8u l=8u                ; 0.1 pF, det stays below 0.3 V while the mirror wakes
+* bias, 120 nA at 1.8 V
+xbsw bt enb VDD VDD sg13_hv_pmos w=1u l=0.45u
+xrb bt nb VSS rhigh w=0.5u l=3400u b=0          ; 10 MOhm
+xnb nb nb VSS VSS sg13_hv_nmos w=4u l=10u
+xnbo nb enb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
-* buffer, long devices for little current while det passes its threshold
-xb1p good det VDD VDD sg13_hv_pmos w=0.5u l=2u
-xb1n good det VSS VSS sg13_hv_nmos w=0.5u l=2u
+* comparator, output d1 on the tap side. REF's device drains the mirror's diode, so d1
+* reads bad while REF sits above the divided supply, also with REF above VDD early in a ramp.
+xm1 d1 tap tail VSS sg13_hv_nmos w=4u l=4u      ; 16 um2 a device, 5 mV sigma on the trip
+xm2 md REF tail VSS sg13_hv_nmos w=4u l=4u
+xmd md md VDD VDD sg13_hv_pmos w=1u l=4u        ; small, so md follows a 10 us ramp
+xmo d1 md VDD VDD sg13_hv_pmos w=1u l=4u
+xtail tail nb VSS VSS sg13_hv_nmos w=2u l=10u   ; half the bias current
 
-* hysteresis switch, driven from the buffer so that it moves only once det has crossed
-xhys mid good VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* a quarter of the tail current through the mirror at all times, taken out of d1 again.
+* while the supply is good REF's device is off, and md would float on picoamperes, which
+* gmin stepping pulls low and so turns the mirror on towards bad.
+xkd md nb VSS VSS sg13_hv_nmos w=0.5u l=10u
+xko d1 nb VSS VSS sg13_hv_nmos w=0.5u l=10u
+
+* rest with EN low: mirror off and good high, so a wake with the supply already good
+* starts from the good side. d1 floats near the tail node and keeps the second stage on.
+xmdu md EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u
+xgr good EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u
+
+* second stage to full swing, since d1 sits no lower than the tail node
+xs2 good d1 VDD VDD sg13_hv_pmos w=1u l=2u
+xsink good nb VSS VSS sg13_hv_nmos w=1u l=10u   ; half the tail current
 
 * hold unless enabled and good
 xhp1 HOLD EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u
