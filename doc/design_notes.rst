@@ -360,6 +360,64 @@ Hold switch on GATE against the operating point
    the detector node, and the cell starts its operating point from the good
    state with a .nodeset. Schematic, before the first commit of the cell.
 
+Supply-good trip at the corner crossings
+   The detector that followed the two notes above compared the source-gate
+   voltage of a PMOS on its divider's tap with the current of a 10 MOhm
+   rhigh pull-up. Slow MOS raise that voltage and low-sheet rhigh raises
+   that current, and the locked corners pair slow MOS with high-sheet
+   passives, where the two cancel. At the crossing ss_hot_bcs (slow MOS,
+   bcs passives, 105 C, 1.7 V) the rising trip read 1.721 V and the falling
+   trip 1.639 V (1.761 and 1.675 V in the worst of 30 samples), so neither
+   channel started and the startup testbench ended with OUT at 0.129 V. At
+   ff_hot_wcs the trips fell to 1.261 and 1.203 V, below the first stage's
+   working range. Runs of the pgood and startup testbenches at the
+   crossings, 8b3e135 with the cell of db25869, schematic blocks with the
+   extracted core.
+
+   The detector now compares a rhigh divider of VDD with the channel's own
+   reference, so its trips are the reference times a ratio of one resistor
+   material: 1.497 to 1.499 V rising and 1.429 V falling at the five corners
+   and the six crossings, 1.487 to 1.507 V and 1.417 to 1.437 V over 30
+   samples at each (pgood testbench on the schematic, commit c02e096).
+   Failures on the way, each on the schematic before c02e096:
+
+   - With d1 held low while EN was low, both devices of the pair conducted
+     from the mirror into that pull-down: 3.7 to 8.6 uA with EN low. The
+     mirror's diode and good are now held at VDD instead, and d1 floats.
+   - With the mirror's supply switched off while EN was low, its diode node
+     sat at VSS, and at a wake the mirror turned fully on before the bias
+     had started, so HOLD pulsed and emptied the LA channel's filter:
+     rxmodes read an LA wake of 54 us at tt and 100 us at ss_cold, and OUT
+     moved by 4.1 to 5.4 mV.
+   - A 2/10 um mirror lagged a 10 us supply ramp by its own gate charge:
+     d1 read good at 1.29 V, and HOLD fell at about 1.25 V at tt. With a
+     1/4 um mirror HOLD stays high from 1.1 to 1.6 V on that ramp.
+   - The operating point of qr_rx in the trim bench: with the hysteresis
+     switch driven by HOLD, ss_cold sample 3 failed all three tries of
+     nodesets and converged once the switch's gate was tied to VSS. Gmin
+     stepping pulls the tap low while REF stays at its source, so the
+     comparator passes its threshold during the stepping. Three changes
+     meant to keep it from doing so each did worse over the 150 samples and
+     five nominal runs of the trim bench: 2.1 MOhm of rhigh in series with
+     REF, to match the tap's source resistance, failed the nominal run at
+     ff_cold; a PMOS hysteresis switch whose gate followed HOLD through
+     5 MOhm failed 4 samples; and HOLD raised through 5 MOhm and released by
+     an NMOS failed the nominal runs at ss_cold, ss_hot and ff_cold. The cell
+     keeps the switch on HOLD: 2 of 150 samples failed all three tries (tt
+     sample 20 and ff_cold sample 16) and every nominal run passed.
+
+   Below about 0.7 V on a slow ramp, and below about 1.1 V on a 10 us ramp
+   at tt, the comparator's bias has not started and HOLD is not asserted.
+   With the VREF pin already at 1.0 V, qr_ldo's OUT rose above its final
+   value before the filter settled on a 1 us ramp (1.218 to 1.244 V at tt,
+   ss_cold, ff_cold, ss_cold_bcs and ff_hot_wcs) and on a 3 us ramp (1.219
+   and 1.232 V at ss_cold and ff_cold): HOLD asserts only after the charged
+   filter has lifted OUT. On a 10 us ramp OUT stayed at its final value at
+   all eight corners and crossings run (the five corners, ss_hot_bcs,
+   ff_hot_wcs and ss_cold_bcs; a cut-down qr_ldo deck with 400 Ohm and
+   100 pF on OUT, run with signoff sim on c02e096 and not kept). No row
+   limits the peak on ramps faster than 10 us.
+
 Operating point of qr_rx on the VREF pin
    With REFSEL low, the operating point of the whole qr_rx failed at ss_hot
    and ff_hot: gmin and source stepping failed, and the 2 ms transient
