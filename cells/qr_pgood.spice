@@ -24,7 +24,11 @@ xnbo nb enb VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 * comparator, output d1 on the tap side. REF's device drains the mirror's diode, so d1
 * reads bad while REF sits above the divided supply, also with REF above VDD early in a ramp.
 xm1 d1 tap tail VSS sg13_hv_nmos w=4u l=4u      ; 16 um2 a device, 5 mV sigma on the trip
-xm2 md REF tail VSS sg13_hv_nmos w=4u l=4u
+xm2 md refi tail VSS sg13_hv_nmos w=4u l=4u
+* REF reaches its device through 10 MOhm. gmin stepping pulls each node down by its source
+* resistance, so this input sinks further than tap (2.1 MOhm), and the comparator reads good
+* all through the stepping, where a crossing would fold the hysteresis loop and stall it
+xrr REF refi VSS rhigh w=0.5u l=3400u b=0
 xmd md md VDD VDD sg13_hv_pmos w=1u l=4u        ; small, so md follows a 10 us ramp
 xmo d1 md VDD VDD sg13_hv_pmos w=1u l=4u
 xtail tail nb VSS VSS sg13_hv_nmos w=2u l=10u   ; half the bias current

@@ -377,9 +377,10 @@ Supply-good trip at the corner crossings
    The detector now compares a rhigh divider of VDD with the channel's own
    reference, so its trips are the reference times a ratio of one resistor
    material: 1.497 to 1.499 V rising and 1.429 V falling at the five corners
-   and the six crossings, 1.487 to 1.507 V and 1.417 to 1.437 V over 30
-   samples at each (pgood testbench on the schematic, commit c02e096).
-   Failures on the way, each on the schematic before c02e096:
+   and the six crossings, 1.485 to 1.517 V and 1.415 to 1.445 V over 30
+   samples at each (pgood testbench on the schematic, signoff sim on the
+   crossings' configuration before the commit that wires REF through
+   10 MOhm). Failures on the way, each on the schematic:
 
    - With d1 held low while EN was low, both devices of the pair conducted
      from the mirror into that pull-down: 3.7 to 8.6 uA with EN low. The
@@ -392,19 +393,24 @@ Supply-good trip at the corner crossings
    - A 2/10 um mirror lagged a 10 us supply ramp by its own gate charge:
      d1 read good at 1.29 V, and HOLD fell at about 1.25 V at tt. With a
      1/4 um mirror HOLD stays high from 1.1 to 1.6 V on that ramp.
-   - The operating point of qr_rx in the trim bench: with the hysteresis
-     switch driven by HOLD, ss_cold sample 3 failed all three tries of
-     nodesets and converged once the switch's gate was tied to VSS. Gmin
-     stepping pulls the tap low while REF stays at its source, so the
-     comparator passes its threshold during the stepping. Three changes
-     meant to keep it from doing so each did worse over the 150 samples and
-     five nominal runs of the trim bench: 2.1 MOhm of rhigh in series with
-     REF, to match the tap's source resistance, failed the nominal run at
-     ff_cold; a PMOS hysteresis switch whose gate followed HOLD through
-     5 MOhm failed 4 samples; and HOLD raised through 5 MOhm and released by
-     an NMOS failed the nominal runs at ss_cold, ss_hot and ff_cold. The cell
-     keeps the switch on HOLD: 2 of 150 samples failed all three tries (tt
-     sample 20 and ff_cold sample 16) and every nominal run passed.
+   - The operating point: with REF wired straight to its device, gmin
+     stepping pulled the tap (2.1 MOhm source) below REF, so the comparator
+     crossed its threshold during the stepping and the hysteresis loop
+     folded the path. In the CI run at 96f43c7 the dc testbench's operating
+     points failed gmin stepping at every corner but ss_cold and fell back
+     to the transient operating point at ff_cold in 30 of 31 runs (none
+     with the earlier detector), and 2 of 150 trim runs failed all three
+     tries of nodesets (tt sample 20, ff_cold sample 16); each converged
+     with the hysteresis switch's gate tied to VSS. Three changes did worse
+     on the trim's decks: 2.1 MOhm of rhigh in series with REF failed the
+     nominal run at ff_cold, a PMOS hysteresis switch whose gate followed
+     HOLD through 5 MOhm failed 4 of 150 samples, and HOLD raised through
+     5 MOhm and released by an NMOS failed the nominal runs at ss_cold,
+     ss_hot and ff_cold. REF now reaches its device through 10 MOhm, which
+     sinks further than the tap under gmin, so the comparator reads good
+     throughout the stepping: the dc decks of that CI run then passed
+     without the transient fallback, and both failing trim decks converged
+     (5 MOhm left ff_cold sample 16 failing).
 
    Below about 0.7 V on a slow ramp, and below about 1.1 V on a 10 us ramp
    at tt, the comparator's bias has not started and HOLD is not asserted.
