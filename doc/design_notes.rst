@@ -408,20 +408,30 @@ Supply-good trip at the corner crossings
      5 MOhm and released by an NMOS failed the nominal runs at ss_cold,
      ss_hot and ff_cold. REF now reaches its device through 10 MOhm, which
      sinks further than the tap under gmin, so the comparator reads good
-     throughout the stepping: the dc decks of that CI run then passed
-     without the transient fallback, and both failing trim decks converged
-     (5 MOhm left ff_cold sample 16 failing).
+     throughout the stepping: the nominal dc decks of that CI run then
+     passed without the transient fallback, and both failing trim decks
+     converged (5 MOhm left ff_cold sample 16 failing). Over the whole
+     testbenches the gain is smaller, because a device added to the netlist
+     moves every later mismatch draw and so makes other dies: the dc
+     testbench fell back to the transient operating point in 9 of 155 runs
+     (the detector of db25869 in 4 of 62 runs at ss_cold and ff_cold), and
+     5 of 150 trim samples failed all three tries (tt 4 and 20, ss_hot 23,
+     ff_cold 19, ff_hot 19), with every nominal run met. A 5 MOhm gate
+     resistor on the hysteresis switch as well failed the trim's nominal
+     deck at ff_cold on its first try and was left out.
 
    Below about 0.7 V on a slow ramp, and below about 1.1 V on a 10 us ramp
    at tt, the comparator's bias has not started and HOLD is not asserted.
-   With the VREF pin already at 1.0 V, qr_ldo's OUT rose above its final
-   value before the filter settled on a 1 us ramp (1.218 to 1.244 V at tt,
-   ss_cold, ff_cold, ss_cold_bcs and ff_hot_wcs) and on a 3 us ramp (1.219
-   and 1.232 V at ss_cold and ff_cold): HOLD asserts only after the charged
-   filter has lifted OUT. On a 10 us ramp OUT stayed at its final value at
-   all eight corners and crossings run (the five corners, ss_hot_bcs,
-   ff_hot_wcs and ss_cold_bcs; a cut-down qr_ldo deck with 400 Ohm and
-   100 pF on OUT, run with signoff sim on c02e096 and not kept). No row
+   With the VREF pin already at 1.0 V for 1 ms, qr_ldo's OUT rose above its
+   final value before the filter settled on a 1 us ramp (1.220 to 1.245 V
+   at tt, ss_cold, ff_cold, ss_cold_bcs and ff_hot_wcs) and on a 3 us ramp
+   (1.219 and 1.231 V at ss_cold and ff_cold): HOLD asserts only after the
+   charged filter has lifted OUT. On a 10 us ramp OUT stayed at its final
+   value at all eight corners and crossings run (the five corners,
+   ss_hot_bcs, ff_hot_wcs and ss_cold_bcs). These come from a cut-down
+   qr_ldo deck with 400 Ohm and 100 pF on OUT, run with signoff sim on
+   4da56e2 and not kept; with the first detector of db25869 the same deck
+   read 1.253 V on a 1 us ramp at ff_hot, where HOLD never rose. No row
    limits the peak on ramps faster than 10 us.
 
 Operating point of qr_rx on the VREF pin
@@ -691,6 +701,14 @@ Operating point of the trim in mismatch samples
    The retries of the trim bench stand in for an operating point of qr_rx
    that converges from any start; they are a testbench's measure, not the
    circuit's fix.
+
+Co-simulation in a folder with capitals
+   In the CI run at 96f43c7, made in a clone under a folder whose name held
+   capital letters, every rxcosim row but the run without DVDD failed: OUT
+   stayed at 0 V and 12 of 27 bits read back wrong. ngspice lowercases the
+   d_cosim model line, so the absolute path of the Icarus image named a
+   folder that does not exist, and Icarus never ran. Not mended: CI runs
+   here from folders with lowercase names.
 
 trimtc without its cells
    The trimtc testbench, the trim with VTAP over temperature that draws
