@@ -44,9 +44,12 @@ xko d1 nb VSS VSS sg13_hv_nmos w=0.5u l=10u
 xmdu md EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u
 xgr good EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u
 
-* second stage to full swing, since d1 sits no lower than the tail node
+* second stage to full swing, since d1 sits no lower than the tail node. its load is a
+* resistor, not a copy of the bias, so good reads bad from the lowest supply, before the
+* bias has started.
 xs2 good d1 VDD VDD sg13_hv_pmos w=1u l=2u
-xsink good nb VSS VSS sg13_hv_nmos w=1u l=10u   ; half the tail current
+xsink good sk VSS rhigh w=0.5u l=6800u b=0      ; 20 MOhm
+xsks sk EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u  ; open with EN low, while good rests high
 
 * hold unless enabled and good
 xhp1 HOLD EN VDD VDD sg13_hv_pmos w=0.5u l=0.45u

@@ -420,19 +420,26 @@ Supply-good trip at the corner crossings
      resistor on the hysteresis switch as well failed the trim's nominal
      deck at ff_cold on its first try and was left out.
 
-   Below about 0.7 V on a slow ramp, and below about 1.1 V on a 10 us ramp
-   at tt, the comparator's bias has not started and HOLD is not asserted.
-   With the VREF pin already at 1.0 V for 1 ms, qr_ldo's OUT rose above its
-   final value before the filter settled on a 1 us ramp (1.220 to 1.245 V
-   at tt, ss_cold, ff_cold, ss_cold_bcs and ff_hot_wcs) and on a 3 us ramp
-   (1.219 and 1.231 V at ss_cold and ff_cold): HOLD asserts only after the
-   charged filter has lifted OUT. On a 10 us ramp OUT stayed at its final
-   value at all eight corners and crossings run (the five corners,
-   ss_hot_bcs, ff_hot_wcs and ss_cold_bcs). These come from a cut-down
-   qr_ldo deck with 400 Ohm and 100 pF on OUT, run with signoff sim on
-   4da56e2 and not kept; with the first detector of db25869 the same deck
-   read 1.253 V on a 1 us ramp at ff_hot, where HOLD never rose. No row
-   limits the peak on ramps faster than 10 us.
+   - With the second stage loaded by a copy of the bias current, good
+     floated near half the supply until the bias had started, so HOLD was
+     not asserted below about 0.56 V on a slow ramp. In qr_rx at ff_cold on
+     rxstart's 1 ms ramp the filters charged from the VREF pin meanwhile and
+     were emptied later, OUT followed them to 0.51 V and stayed there while
+     held, and at the trip the run stopped on 'timestep too small' in a
+     bandgap PNP (CI run at 608a1d1). The second stage's load is now 20 MOhm
+     of rhigh, opened with EN low, and rxstart at ff_cold runs through.
+
+   Fast supply ramps with the VREF pin already at 1.0 V for 1 ms, in a
+   cut-down qr_ldo deck with 400 Ohm and 100 pF on OUT (signoff sim, not
+   kept): with the first detector of db25869, OUT rose to 1.253 V on a 1 us
+   ramp at ff_hot, where HOLD never rose. With the second stage on a copy of
+   the bias (4da56e2), HOLD asserted only after the charged filter had
+   lifted OUT, to 1.220 to 1.245 V on a 1 us ramp at tt, ss_cold, ff_cold,
+   ss_cold_bcs and ff_hot_wcs and to 1.219 and 1.231 V on a 3 us ramp at
+   ss_cold and ff_cold. With the resistor-loaded second stage, HOLD follows
+   VDD from about 0.5 V on a 10 us ramp, and on ramps of 1, 3 and 10 us OUT
+   stayed at its final value at the five corners, ss_hot_bcs, ff_hot_wcs and
+   ss_cold_bcs. No row limits the peak on ramps faster than 10 us.
 
 Operating point of qr_rx on the VREF pin
    With REFSEL low, the operating point of the whole qr_rx failed at ss_hot
