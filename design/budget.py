@@ -281,7 +281,10 @@ bmirror dmirror 0 i=v(xdut.xcore.rs)*{pair_per_volt}
 imirror dmirror 0 dc 0 ac 0
 xmirror dmirror dmirror vdd vdd sg13_hv_pmos w={mirror_w}u l={mirror_l}u ng=4
 
-.nodeset v(xdut.reff)=1.0 v(out)=1.2
+* the supply is good at every point of this bench: without hold's nodeset the detector's
+* positive feedback fails Newton at 1.7 V, and the 2 ms transient fallback leaves the
+* filter some 50 uV short, a third of the line shift
+.nodeset v(xdut.reff)=1.0 v(out)=1.2 v(xdut.hold)=0
 
 .control
 * a failed op falls back to a transient long enough to charge the reference filter

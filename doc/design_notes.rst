@@ -586,6 +586,19 @@ Operating points falling back to a short transient
    line and load grid is run as separate operating points. No mismatch run
    now falls back to the transient. Schematic, 38ea660.
 
+Budget's line shift on the transient fallback
+   In the CI run at 752b20c the budget's line row read 1.321 at ff_hot
+   (limit 1.25; 0.942 with the detector of db25869). The operating point at
+   1.7 V failed Newton, gmin and source stepping, because the supply-good
+   detector's hysteresis loop started from neither state, and the 2 ms
+   transient fallback left REFF 49 uV short of its final value: a third of
+   the 0.15 mV line shift. The bench runs with the supply good throughout,
+   so it now sets HOLD to VSS with .nodeset; no operating point of the
+   nominal decks or of their 30 samples falls back to the transient any
+   more (some still need gmin stepping at tt, ss_cold and ff_cold), and the
+   line row reads 0.942 to 0.960 at the five corners (signoff sim of
+   budget, schematic, before the commit of the bench).
+
 Cold operating points of the two channels
    In the CI run at c270db5 the dc testbench took about 20 s a run at tt but
    90 to 140 s at ss_cold, where every one of its 56 operating points of the
