@@ -10,9 +10,10 @@ xeni enb EN VDD VDD sg13_hv_pmos w=1u l=0.45u
 xenn enb EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xpdo OUT enb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
-* supply-good hold: the filter is held empty until the supply is good, so every power-up
-* is the filter's soft start. with REF at VSS the first stage lifts GATE itself, so GATE has
-* no hold switch: a pmos there, its gate dragged low by gmin stepping, broke the operating point.
+* supply-good hold: the filter is held empty until the supply is good against the reference,
+* so a power-up on a ramp of 10 us or longer is the filter's soft start. with REF at VSS the
+* first stage lifts GATE itself, so GATE has no hold switch: a pmos there, its gate dragged low
+* by gmin stepping, broke the operating point.
 xpg VDD VSS EN VREF hold qr_pgood
 * the filter resistor turns leakage into output error (7 mV a nanoampere), so the switch is long and narrow
 xhr REFF hold VSS VSS sg13_hv_nmos w=0.5u l=4u

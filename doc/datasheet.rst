@@ -72,18 +72,29 @@ the phase margin. Both channels draw from one VDD pin, which the testbenches
 of qr_rx feed through 0.5 Ohm with 1 nF, so a step of the LA load reaches OUT
 only through the TIA channel's supply rejection.
 
-Each channel has a supply-good detector (qr_pgood). While VDD is below its
-rising threshold (1.45 to 1.53 V over the corners, 66 to 70 mV of
-hysteresis, at most 0.8 uA, pgood testbench on the schematic, CI run at
-f356952) or
-the channel is disabled, HOLD holds the channel's filter node
-REFF at VSS, so the first stage drives GATE to VDD and the pass device is
-off. Every power-up, on any supply ramp, is therefore the filter's soft start,
-and neither output rises above its final value on the way. The switch on REFF
-is a long, narrow NMOS that leaks about 1.4 pA at ff_hot (a cut-down
-schematic deck before the cell's first commit); in the LA channel it
-is stacked with a device gated by EN, so that the LA filter stays charged
-while ENLA is low.
+Each channel has a supply-good detector (qr_pgood), a comparator between the
+channel's reference and a rhigh divider of VDD. While VDD is below 1.5 times
+the reference, or the channel is disabled, HOLD holds the channel's filter
+node REFF at VSS, so the first stage drives GATE to VDD and the pass device
+is off. Once the supply is good a switch in the divider lowers the threshold
+to 1.43 times the reference. Both thresholds are ratios of one resistor
+material, so process and temperature move them only through the
+comparator's offset. With the reference at 1.0 V the rising trip reads
+1.499 V and the falling 1.429 V at each of the five corners and the six
+corner crossings, 1.485 to 1.517 V and 1.415 to 1.445 V over 30 mismatch
+samples at each, with 68 to 72 mV of hysteresis, and the detector draws at
+most 0.76 uA (ff_hot); pgood testbench on the schematic, signoff sim at
+797a023 for the corners and ``make crossings`` at 06ae436.
+The switch on REFF is a long, narrow NMOS that leaks about 1.4 pA at ff_hot
+(a cut-down schematic deck before the cell's first commit); in the LA
+channel it is stacked with a device gated by EN, so that the LA filter stays
+charged while ENLA is low.
+
+A power-up on a supply ramp of 10 us or longer is the filter's
+soft start, and neither output rises above its final value on the way
+(rxstart's peak rows on 10 us and 1 ms ramps). No row covers faster ramps;
+runs of qr_ldo outside CI on 1 and 3 us ramps with the VREF pin already at
+1.0 V are described in ``doc/design_notes.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -349,9 +360,10 @@ These checks are not run, or these targets are missed:
   26 dB PSRR stretch row some margin. The crossover reaches 2.14 MHz at
   ss_hot, where the stretch row still reads 26.2 dB.
 - Mismatch runs on the accuracy rows of both outputs, the core's and the
-  bandgap's start-up, the bandgap's final VTAP and the trim rows at every
-  corner, on the bandgap's minimum supply at the two cold corners, and on the
-  error budget's offset and divider shares at tt alone. Every other row, the
+  bandgap's start-up, the bandgap's final VTAP, the supply-good trips and
+  the trim rows at every corner, on the bandgap's minimum supply at the two
+  cold corners, and on the error budget's offset and divider shares at tt
+  alone. Every other row, the
   bandgap's loop and supply rejection, OUT's noise and rejection on the
   internal reference, the LA channel's loop, the modes, the level shifters
   and the mixed-signal run among them, runs without mismatch.
@@ -373,13 +385,14 @@ These checks are not run, or these targets are missed:
 - The level shifters are not drawn, run without mismatch, and were checked
   on 1 us DVDD and 10 us VDD ramps only; DVDD resting at an intermediate
   level was not run.
-- The corner crossings (below) do not run the reference's benches, which
-  came after their run; the reference's rows are judged at the five locked
-  corners only.
-- The corner crossings (``make crossings``, outside CI) run eight
+- The corner crossings (``make crossings``, outside CI) run ten
   testbenches at six crossings of the supply, temperature and process
-  ranges. In the run of 2026-12-25 recorded in ``doc/crossings.rst`` no row
-  was missed, and PSRR at 100 kHz was 26.5 dB at its worst crossing
+  ranges: the TIA channel's, the supply-good detector's with 30 mismatch
+  samples, and rxstart on the whole receiver supply. The testbenches of the
+  reference's blocks, of the LA channel's own loop and of the control port
+  run at the five locked corners only. In the run at 06ae436 recorded in
+  ``doc/crossings.rst`` no row was missed, both outputs of qr_rx started at
+  every crossing, and PSRR at 100 kHz was 26.5 dB at its worst crossing
   (ff_hot_wcs). Skewed MOS corners (sf, fs), the other supply end, split
   passives, the model and budget testbenches and the accuracy rows are left
   out there, each for the reason given in the record.

@@ -354,14 +354,13 @@ from their schematics. A row covered by reading alone says so.
      - On a 1 ms supply ramp with the reference already present, OUT
        followed VDD to 1.272 V at ff_hot (1.250 V at tt) before the first
        stage could pull GATE up near 1.28 V.
-     - Each channel has a supply-good detector (qr_pgood, rising trip 1.45
-       to 1.53 V, falling 1.38 to 1.46 V) that holds the filter node REFF at
-       VSS until it trips, so every power-up is the filter's soft start. A
-       hold switch on GATE was tried and removed, because it broke the
-       operating point; with REFF at VSS the first stage lifts GATE itself.
-       The detector reads good from a low node, and its divider's tap moves
-       towards good when pulled to VSS, as gmin stepping pulls it
-       (``doc/design_notes.rst``).
+     - Each channel has a supply-good detector (qr_pgood, rising trip 1.5
+       times the reference, falling 1.43 times, R43) that holds the filter
+       node REFF at VSS until it trips, so a power-up on a supply ramp of
+       10 us or longer is the filter's soft start; no row covers faster
+       ramps. A hold switch on GATE was tried and removed, because it
+       broke the operating point; with REFF at VSS the first stage lifts
+       GATE itself (``doc/design_notes.rst``).
      - ``rx_peak_fast``, ``rx_peak_la_fast``, ``rx_peak_slow`` and
        ``rx_peak_la_slow`` (at most 1.26 V) and the pgood rows at every
        corner: 1.2027 V at most (ff_hot), CI run at f356952.
@@ -444,3 +443,11 @@ from their schematics. A row covered by reading alone says so.
        supply is a row of its own (R34).
      - ``bgr_final`` (0.95 to 1.05 V, 30 samples at every corner): 1.0222 V
        at worst (ff_cold), CI run at f356952.
+   * - R43
+     - high
+     - At ss_hot_bcs the first qr_pgood tripped at 1.721 V; neither output
+       started at 1.7 V.
+     - Divided VDD against the channel's reference; trips are rhigh
+       ratios.
+     - ``pgood_rise_samples``, ``rx_startup`` at the crossings: 1.517 V,
+       1.2027 V at worst (``make crossings``, 06ae436).

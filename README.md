@@ -234,9 +234,10 @@ These checks are not run, or these targets are missed:
   26 dB PSRR stretch row some margin. The crossover reaches 2.14 MHz at
   ss_hot, where the stretch row still reads 26.2 dB.
 - Mismatch (30 fixed seeds) runs on the accuracy rows of both outputs, the
-  core's and the bandgap's start-up, the bandgap's final VTAP and the trim
-  rows at every corner, on the bandgap's minimum supply at ss_cold and
-  ff_cold, and on the budget's offset and divider shares at tt alone. Every
+  core's and the bandgap's start-up, the bandgap's final VTAP, the
+  supply-good trips and the trim rows at every corner, on the bandgap's
+  minimum supply at ss_cold and ff_cold, and on the budget's offset and
+  divider shares at tt alone. Every
   other row, the bandgap's loop and supply rejection, OUT's noise and
   rejection on the internal reference, the LA channel's loop, noise and
   rejection, the mode changes, the level shifters and the mixed-signal run
@@ -261,19 +262,27 @@ These checks are not run, or these targets are missed:
   stopped at ff_cold on 'timestep too small' in a bandgap PNP, and on
   trapezoidal steps it ran for more than 24 minutes; the start-up of every
   block is judged by rxstart's power-up instead.
+- rxcosim fails in a clone whose path holds capital letters: ngspice
+  lowercases the d_cosim model line that names the Icarus image, so Icarus
+  never starts (`doc/design_notes.rst`). CI runs here from folders with
+  lowercase names.
 - The mixed-signal run (rxcosim) runs at tt alone, because it takes minutes;
   the register has no process corner of its own, and the analog paths that
   it drives are held at every corner by rxstart, trim and ls. The level
   shifters run without mismatch and were checked on 1 us DVDD and 10 us VDD
   ramps only; DVDD resting at an intermediate level was not run.
-- The corner crossings (`make crossings`, outside CI) run eight testbenches
-  at six crossings and do not run the reference's or the receiver supply's
-  benches, which came after their run; those rows are judged at the five
-  locked corners only. In the run of 2026-12-25 recorded in
-  `doc/crossings.rst` no row was missed, and PSRR at 100 kHz was 26.5 dB at
-  its worst crossing (ff_hot_wcs). Skewed MOS corners (sf, fs), the other
-  supply end, split passives, the model and budget testbenches and the
-  accuracy rows are left out there, each for the reason given in the record.
+- The corner crossings (`make crossings`, outside CI) run ten testbenches
+  at six crossings: the TIA channel's, the supply-good detector's with 30
+  mismatch samples, and rxstart on the whole receiver supply. The
+  testbenches of the reference's blocks, of the LA channel's own loop and of
+  the control port run at the five locked corners only. In the run at
+  06ae436 recorded in `doc/crossings.rst` no row was missed: the supply-good
+  detector's rising trip read 1.499 V at every crossing (1.485 to 1.517 V
+  over the samples), both outputs of qr_rx started at every crossing, and
+  PSRR at 100 kHz was 26.5 dB at its worst crossing
+  (ff_hot_wcs). Skewed MOS corners (sf, fs), the other supply end, split
+  passives, the model and budget testbenches and the accuracy rows are left
+  out there, each for the reason given in the record.
 - The first-cut budget of qr_bgr_open, 20 uA with its 5 uA output, is
   exceeded at the ff corners (21.9 uA at ff_cold and 23.7 uA at ff_hot on the schematic, bgrloop's `iq_ua`,
   `doc/design_notes.rst`): the second stage's current, which keeps the
@@ -316,7 +325,7 @@ These checks are not run, or these targets are missed:
 | qr_refbuf | VDD VSS EN IN OUT | unity buffer of VTAP, then a low-pass that removes the bandgap's supply ripple and noise above its loop band |
 | qr_refsel | VDD VSS VREF VTAP REFSEL REFIN | two hv transmission gates: REFSEL low takes the VREF pin, high the trimmed reference |
 | qr_ref | VDD VSS VREF EN REFSEL T0..T5 REFIN | the four blocks above |
-| qr_pgood | VDD VSS EN HOLD | supply-good detector with hysteresis: HOLD is high while VDD is below about 1.5 V or EN is low, and holds the channel's filter node at VSS |
+| qr_pgood | VDD VSS EN REF HOLD | supply-good detector: a comparator of a rhigh divider of VDD against the channel's reference REF, with hysteresis; HOLD is high while VDD is below 1.5 times REF (1.43 times on a falling supply) or EN is low, and holds the channel's filter node at VSS |
 | qr_ldo_open, qr_ldo | VDD VSS VREF EN OUT (FBO FBI) | the TIA channel with its supply-good hold and the pull-down of OUT |
 | qr_miller_la | OUT GATE VSS | 12.4 pF of cap_cmim with 3.5 kOhm of rppd |
 | qr_ldo_la_open, qr_ldo_la | VDD VSS VREF EN OUT (FBO FBI) | the LA channel: its own qr_rcf, the drawn qr_core, two qr_pass, qr_miller_la, qr_fb, its own hold and pull-down |
