@@ -717,6 +717,10 @@ Operating point of the trim in mismatch samples
    mirror of 10/2 and 20/2 um in place of 1/10 and 2/10 um, which puts m
    lower, let samples 17 and 24 converge but not 23 (runs after e8734e5;
    the change is not in the cell, and its trip points were not measured).
+   With the detector that compares the divided supply with the reference,
+   in the CI run at 1879727, 3 of the 150 sampled runs failed every try,
+   again at the search's first point (tt sample 10, ss_cold sample 1,
+   ff_cold sample 17); 15 needed a second try and 6 a third.
 
    The retries of the trim bench stand in for an operating point of qr_rx
    that converges from any start; they are a testbench's measure, not the

@@ -4,14 +4,15 @@ Design review
 Each row below is a hazard of the regulator or of its verification: the case
 that fails without the fix, its severity, the fix as built, and the row, test
 or run that covers it. Figures in the Failing case column are estimates of the
-unfixed design unless a run is named. Figures in the Covered by column of
-R1 to R33 come from the CI run at commit 0c43e3c unless another run is named;
-those of the receiver supply's rows (R31, R32, R34 to R39) from the CI run at
-f356952. Both runs are ``bash .ci/run`` in a fresh clone, which runs
-``signoff run`` on ``signoff/quietrail.toml`` (SIGNOFF OPEN, at f356952 on
-the trim's five sampled rows alone) and on ``signoff/quietrail_core.toml``
-(SIGNOFF PASS), with qr_core extracted from its layout and the other blocks
-from their schematics. A row covered by reading alone says so.
+unfixed design unless a run is named. Figures in the Covered by column of R1
+to R33 come from the CI run at commit 0c43e3c unless another run is named;
+those of the receiver supply's rows (R32, R34 to R39) from the CI run at
+f356952, and R31's from the CI run at 1879727. These runs are ``bash .ci/run``
+in a fresh clone, which runs ``signoff run`` on ``signoff/quietrail.toml``
+(SIGNOFF OPEN, at f356952 and 1879727 on the trim's five sampled rows alone)
+and on ``signoff/quietrail_core.toml`` (SIGNOFF PASS), with qr_core extracted
+from its layout and the other blocks from their schematics. A row covered by
+reading alone says so.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +364,7 @@ from their schematics. A row covered by reading alone says so.
        GATE itself (``doc/design_notes.rst``).
      - ``rx_peak_fast``, ``rx_peak_la_fast``, ``rx_peak_slow`` and
        ``rx_peak_la_slow`` (at most 1.26 V) and the pgood rows at every
-       corner: 1.2027 V at most (ff_hot), CI run at f356952.
+       corner: 1.2027 V at most (ff_hot), CI run at 1879727.
    * - R32
      - medium
      - A reset of the latch alone would leave the shift register, and so

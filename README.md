@@ -32,13 +32,13 @@ port on the chip's 1.2 V digital supply.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 at commit f356952
+Every figure below comes from the CI run of 2026-12-26 at commit 1879727
 (`bash .ci/run` in a fresh clone with an empty HOME, which calls `signoff run`
-on `signoff/quietrail.toml` and `signoff/quietrail_core.toml`). It took 68
-minutes on eight cores (4070 s), 64 of them in the regulator's spec check.
+on `signoff/quietrail.toml` and `signoff/quietrail_core.toml`). It took 49
+minutes on eight cores (2966 s), 47 of them in the regulator's spec check.
 The core's configuration ended SIGNOFF PASS. The regulator's ended SIGNOFF
 OPEN: every row that fails stands in `signoff/pending`, and the only such
-rows are the trim's five sampled rows, whose runs give no figures in the 5
+rows are the trim's five sampled rows, whose runs give no figures in the 3
 of 150 mismatch samples where the operating point of the whole receiver
 supply fails (see Not run or not met). Its faults check caught 12 of 12 planted
 faults, and the core's 1 of 1. The runs are at the five corners of the
@@ -86,7 +86,7 @@ parameters extracted at the same corner.
 | Phase margin, no load | >= 45 deg | 59.1 deg | ff_hot, no load | 59.1 to 74.9 | extracted |
 | Loop crossover at 3 mA | >= 1.5 MHz | 2.14 MHz | ss_hot, 3 mA | 2.14 to 3.40 | extracted |
 | First-stage polarity, GATE rise for FB 0.96 to 1.04 V | >= 0.5 V | 1.2816 V | ss_hot | 1.2816 to 1.5567 | extracted |
-| Reference filter time constant | <= 140 us | 119.4 us | ss_cold | 42.28 to 119.4 | extracted |
+| Reference filter time constant | <= 140 us | 119.4 us | ss_cold | 42.29 to 119.4 | extracted |
 | V(Rs) / T 20 us after the supply ramp | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
 | V(Rs) / T at 1 ms | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
 | Noise testbench operating point, output | 1.176 to 1.224 V | 1.2010 V | ff_hot | 1.2004 to 1.2010 | extracted |
@@ -112,38 +112,40 @@ parameters extracted at the same corner.
 | Trimmed lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | not measured |  |  | not run |
 | Trimmed highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | not measured |  |  | not run |
 | Trim codes left to the nearer end of the range (30 seeds) | >= 2 | not measured |  |  | not run |
-| Output noise, 10 kHz to 10 MHz, 3 mA, internal reference | <= 200 uVrms | 49.0 uVrms | ff_hot | 33.9 to 49.0 | extracted |
+| Output noise, 10 kHz to 10 MHz, 3 mA, internal reference | <= 200 uVrms | 48.7 uVrms | ff_hot | 33.9 to 48.7 | extracted |
 | PSRR at DC, 3 mA, internal reference | >= 50 dB | 57.5 dB | ss_hot | 57.5 to 64.1 | extracted |
-| PSRR at 100 kHz, 3 mA, internal reference | >= 20 dB | 26.6 dB | ss_hot | 26.6 to 33.9 | extracted |
+| PSRR at 100 kHz, 3 mA, internal reference | >= 20 dB | 26.6 dB | ss_hot | 26.6 to 33.7 | extracted |
 | Internal-reference noise testbench operating point, output | 1.1 to 1.3 V | 1.1945 V | ss_cold | 1.1945 to 1.2027 | extracted |
 | Internal-reference PSRR testbench operating point, output | 1.1 to 1.3 V | 1.1945 V | ss_cold | 1.1945 to 1.2027 | extracted |
-| Lowest OUTLA over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1973 V | ss_cold |  | extracted |
-| Highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2070 V | ff_hot |  | extracted |
+| Lowest OUTLA over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1980 V | ss_cold |  | extracted |
+| Highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2062 V | ff_hot |  | extracted |
 | Trimmed lowest OUTLA over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | not measured |  |  | not run |
 | Trimmed highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | not measured |  |  | not run |
 | Peak of OUT, 10 us supply ramp | <= 1.26 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 | extracted |
 | Peak of OUTLA, 10 us supply ramp | <= 1.26 V | 1.2027 V | ff_hot | 1.2014 to 1.2027 | extracted |
-| Peak of OUT, 1 ms supply ramp | <= 1.26 V | 1.2024 V | ff_hot | 1.1981 to 1.2024 | extracted |
-| Peak of OUTLA, 1 ms supply ramp | <= 1.26 V | 1.2027 V | ff_hot | 1.1982 to 1.2027 | extracted |
-| OUT 0.6 ms after a 1 ms supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.1981 to 1.2024 | extracted |
-| OUTLA 0.6 ms after a 1 ms supply ramp | 1.176 to 1.224 V | 1.2027 V | ff_hot | 1.1982 to 1.2027 | extracted |
-| OUTLA undershoot, 0.6 to 6 mA in 1 us | <= 100 mV | 38.5 mV | ss_hot | 22.0 to 38.5 | extracted |
-| OUT peak deviation during the LA step | <= 1 mV | 0.221 mV | ss_cold | 0.141 to 0.221 | extracted |
+| Peak of OUT, 1 ms supply ramp | <= 1.26 V | 1.2024 V | ff_hot | 1.1985 to 1.2024 | extracted |
+| Peak of OUTLA, 1 ms supply ramp | <= 1.26 V | 1.2027 V | ff_hot | 1.1987 to 1.2027 | extracted |
+| OUT 0.6 ms after a 1 ms supply ramp | 1.176 to 1.224 V | 1.2024 V | ff_hot | 1.1985 to 1.2024 | extracted |
+| OUTLA 0.6 ms after a 1 ms supply ramp | 1.176 to 1.224 V | 1.2027 V | ff_hot | 1.1987 to 1.2027 | extracted |
+| OUTLA undershoot, 0.6 to 6 mA in 1 us | <= 100 mV | 38.7 mV | ss_hot | 22.0 to 38.7 | extracted |
+| OUT peak deviation during the LA step | <= 1 mV | 0.220 mV | ss_cold | 0.141 to 0.220 | extracted |
 | Supply current, off (EN low) | <= 1 uA | 0.1669 uA | tt |  | extracted |
 | Supply current, TIA only, no load | <= 220 uA | 195.7 uA | tt |  | extracted |
-| Supply current, both outputs, no load | <= 450 uA | 369.9 uA | tt |  | extracted |
-| OUTLA in its band after ENLA rises | <= 50 us | 2.56 us | ss_cold | 1.21 to 2.56 | extracted |
-| Peak of OUTLA after ENLA rises | <= 1.26 V | 1.2107 V | ff_hot | 1.1943 to 1.2107 | extracted |
+| Supply current, both outputs, no load | <= 450 uA | 369.7 uA | tt |  | extracted |
+| OUTLA in its band after ENLA rises | <= 50 us | 2.50 us | ss_cold | 1.18 to 2.50 | extracted |
+| Peak of OUTLA after ENLA rises | <= 1.26 V | 1.2104 V | ff_hot | 1.1942 to 1.2104 | extracted |
 | OUTLA below 50 mV after ENLA falls | <= 100 us | 1.46 us | ss_hot | 0.66 to 1.46 | extracted |
-| OUT peak deviation while ENLA changes | <= 1 mV | 0.415 mV | ff_cold | 0.256 to 0.415 | extracted |
+| OUT peak deviation while ENLA changes | <= 1 mV | 0.441 mV | ff_cold | 0.275 to 0.441 | extracted |
 | Highest OUT with EN low | <= 0.05 V | 0.0001 V | ff_hot | 0.0000 to 0.0001 | extracted |
 | Highest OUTLA with EN low | <= 0.05 V | 0.0001 V | ff_hot | -0.0000 to 0.0001 | extracted |
-| Supply-good rising threshold | 1.35 to 1.62 V | 1.5250 V | ss_cold | 1.4490 to 1.5250 | schematic |
-| Supply-good falling threshold | 1.3 to 1.5 V | 1.4570 V | ss_cold | 1.3830 to 1.4570 | schematic |
-| Supply-good hysteresis | >= 50 mV | 66.0 mV | ff_cold | 66.0 to 70.0 | schematic |
+| Supply-good rising threshold | 1.35 to 1.62 V | 1.4990 V | tt | 1.4990 to 1.4990 | schematic |
+| Supply-good falling threshold | 1.3 to 1.5 V | 1.4290 V | tt | 1.4290 to 1.4290 | schematic |
+| Supply-good rising threshold (30 seeds) | 1.35 to 1.62 V | 1.5170 V | ss_cold |  | schematic |
+| Supply-good falling threshold (30 seeds) | 1.3 to 1.5 V | 1.4450 V | tt |  | schematic |
+| Supply-good hysteresis | >= 50 mV | 70.0 mV | tt | 70.0 to 70.0 | schematic |
 | Supply-good detector current, EN high | <= 1 uA | 0.8 uA | ff_hot | 0.3 to 0.8 | schematic |
-| Supply-good detector current, EN low | <= 1 nA | 0.1512 nA | ff_hot | 0.0000 to 0.1512 | schematic |
-| LA channel phase margin, no load | >= 45 deg | 56.9 deg | ff_hot, no load | 56.9 to 75.6 | extracted |
+| Supply-good detector current, EN low | <= 1 nA | 0.1744 nA | ff_hot | 0.0000 to 0.1744 | schematic |
+| LA channel phase margin, no load | >= 45 deg | 56.9 deg | ff_hot, no load | 56.9 to 75.1 | extracted |
 | LA channel loop crossover at 6 mA | >= 1.2 MHz | 1.63 MHz | ss_hot, 6 mA | 1.63 to 2.62 | extracted |
 | LA loop testbench operating point, OUTLA | 1.176 to 1.224 V | 1.2027 V | ff_hot, no load | 1.2004 to 1.2027 | extracted |
 | LA loop testbench operating point, V(Rs) / T | 230 to 370 uV/K | 274 uV/K | ss_hot, no load | 274 to 320 | extracted |
@@ -154,7 +156,7 @@ parameters extracted at the same corner.
 | LA testbench operating point, V(Rs) / T | 230 to 370 uV/K | 274 uV/K | ss_hot | 274 to 320 | extracted |
 | Bandgap lowest regulating supply on a 1 ms ramp (30 seeds) | <= 1.5 V | 1.3510 V | ss_cold |  | schematic |
 | Bandgap VTAP at the end of the start-up run (30 seeds) | 0.95 to 1.05 V | 1.0222 V | ff_cold |  | schematic |
-| Output noise on the internal reference, planned share | <= 60 uVrms | 49.0 uVrms | ff_hot | 33.9 to 49.0 | extracted |
+| Output noise on the internal reference, planned share | <= 60 uVrms | 48.7 uVrms | ff_hot | 33.9 to 48.7 | extracted |
 | Control register testbench frames | >= 2000 | 2017.0 | tt |  | schematic |
 | Level shifter resting high, rising delay | <= 20 ns | 5.488 ns |  | 2.311 to 5.488 | schematic |
 | Level shifter resting high, falling delay | <= 20 ns | 1.833 ns |  | 0.760 to 1.833 | schematic |
@@ -184,15 +186,16 @@ errors and matches its schematic in LVS. `layout/rules.py` measures the core's
 worst distance from N+ to a substrate tie as 15.03 um (LU.b allows 20 um) and
 finds no wide-metal spacing violation.
 
-CI's cost: the regulator's configuration makes about 690 simulator runs (dc and
-trim 155 each, bgrstart 150, bgrmin 60, budget 35, loop and laloop 25 each, ls
-10, fifteen other testbenches at the five corners, and rxcosim, ctrl and flow
-once), and the core's 150 (corestart, 30 samples at five corners). The longest
-single runs are rxcosim (4 minutes), rxstart (3.5 minutes a corner) and bgrmin
-(2 minutes a sample). A trim run whose operating point fails is repeated with
-other nodesets, up to three tries of about a minute each: in the CI run at
-f356952, 21 of the 150 sampled runs needed a second try, 10 a third, and 5
-failed all three.
+CI's cost: the regulator's configuration makes about 840 simulator runs (dc,
+trim and pgood 155 each, bgrstart 150, bgrmin 60, budget 35, loop and laloop 25
+each, ls 10, fourteen other testbenches at the five corners, and rxcosim, ctrl
+and flow once), and the core's 150 (corestart, 30 samples at five corners).
+The longest single runs are rxcosim (4 minutes), rxstart (3.5 minutes a
+corner) and bgrmin (2 minutes a sample). A trim run whose operating point
+fails is repeated with other nodesets, up to three tries of about a minute
+each (two at tt, where the corner's temperature is the trim's): in the CI run
+at 1879727, 15 of the 150 sampled runs needed a second try, 6 a third, and 3
+failed every try.
 
 ### Not run or not met
 
@@ -203,16 +206,16 @@ These checks are not run, or these targets are missed:
   `la_trim_accuracy_high`) and the trim's code margin (`trim_code_margin`)
   are not measured. The operating point of the whole receiver supply with
   both channels on still fails in some mismatch samples: in the CI run at
-  f356952, 5 of the 150 sampled trim runs (ss_cold samples 17, 23 and 24,
-  ff_cold sample 28, ff_hot sample 25) failed all three tries of nodesets at
-  the code search's first point, in gmin and source stepping, and gave no
-  figures, against 35 of 150 in the CI run at 295416c. All 30 runs at tt
-  and the trim at every corner without mismatch (`ref_function`) pass. The
-  supply-good detector was redrawn for this, and the trim bench reaches
-  every code and grid point by continuation; in a failing sample at
-  ss_cold the operating point converges with the detector replaced by a
-  released hold, which points at the detector's current mirror. The rows
-  stand in `signoff/pending`; `doc/design_notes.rst` records what was tried.
+  1879727, 3 of the 150 sampled trim runs (tt sample 10, ss_cold sample 1,
+  ff_cold sample 17) failed every try of nodesets at the code search's first
+  point, in gmin and source stepping, and gave no figures (5 of 150 in the
+  CI run at f356952, 35 of 150 at 295416c). The trim at every corner without
+  mismatch (`ref_function`) passes. The trim bench reaches every code and
+  grid point by continuation, and the supply-good detector is drawn so that
+  gmin stepping moves its weak nodes towards good; a device added to the
+  netlist moves every later mismatch draw, so the failing samples change
+  from run to run. The rows stand in `signoff/pending`;
+  `doc/design_notes.rst` records what was tried.
 - Antenna and density rules are not run on the drawn core. signoff's DRC
   check runs the kit's KLayout deck with the antenna rules aside, and
   density is met by the chip's fill, not by a block.
