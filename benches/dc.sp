@@ -26,8 +26,9 @@ cl out 0 100p
 bloadla outla 0 i=v(isetla)*tanh(v(outla)/0.1)
 cla outla 0 200p
 
-* reference filters charged, outputs in regulation
+* reference filters charged, outputs in regulation, supply-good holds released
 .nodeset v(xtia.xopen.reff)=1.0 v(out)=1.2 v(xla.xopen.reff)=1.0 v(outla)=1.2
++ v(xtia.xopen.hold)=0 v(xla.xopen.hold)=0
 
 .control
 * a failed op falls back to a transient long enough to charge the reference filter

@@ -186,6 +186,10 @@ PIN = "bt{index} t{index}s 0 v=v(vdd)*(floor((v(code) + 0.5)/{weight}) - 2*floor
 # bandgap's levels at the trim's 27 C, and then without them.
 BANDGAP = "xdut.xref.xbgr"
 OUTPUTS = ".nodeset v(xdut.xtia.xopen.reff)=1.0 v(out)=1.2 v(xdut.xla.xopen.reff)=1.0 v(outla)=1.2\n"
+# Both supply-good holds released: the samples that failed the three tries above from
+# neither state of the detectors' hysteresis converge from this one, and the holds set on
+# every try failed two samples that the others pass (ss_cold 4, ff_cold 11), so it is last.
+HOLDS = ".nodeset v(xdut.xtia.xopen.hold)=0 v(xdut.xla.xopen.hold)=0\n"
 
 
 def bandgap_nodeset(temp, vdd):
@@ -197,8 +201,10 @@ def bandgap_nodeset(temp, vdd):
 
 
 def nodesets(temp, vdd):
-    """The nodesets of each try: the bandgap at the corner, at the trim's conditions, none."""
-    tries = [OUTPUTS + bandgap_nodeset(temp, vdd), OUTPUTS + bandgap_nodeset(TRIM_TEMP, TRIM_SUPPLY), OUTPUTS]
+    """The nodesets of each try: the bandgap at the corner, at the trim's conditions, none,
+    then the supply-good holds."""
+    tries = [OUTPUTS + bandgap_nodeset(temp, vdd), OUTPUTS + bandgap_nodeset(TRIM_TEMP, TRIM_SUPPLY), OUTPUTS,
+             OUTPUTS + HOLDS]
     return list(dict.fromkeys(tries))
 
 

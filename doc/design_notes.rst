@@ -574,17 +574,19 @@ Benches
 -------
 
 Operating points falling back to a short transient
-   In the mismatch runs of the dc bench, a few operating points at ss_cold
-   and ff_cold reported 0.64 V or even negative outputs. With reltol = 1e-4
+   In the mismatch runs of the dc bench, a few operating points at ss_cold and
+   ff_cold reported 0.64 V or even negative outputs. With reltol = 1e-4
    Newton's method failed on the kit's r3_cmc resistors of the divider, and
-   gmin and source stepping failed after it. ngspice then took its default
-   10 us transient operating point, which leaves the 75 to 120 us reference
+   gmin and source stepping failed after it. ngspice then took its default 10
+   us transient operating point, which leaves the 75 to 120 us reference
    filter barely charged (REFF at 0.16 V). The options now keep the default
    reltol, the decks set nodes REFF and OUT with .nodeset, and a failed
    operating point falls back to a 2 ms transient (``optran``) that charges
-   the filter fully. The first point of a .dc sweep ignores .nodeset, so the
-   line and load grid is run as separate operating points. No mismatch run
-   now falls back to the transient. Schematic, 38ea660.
+   the filter, to within 49 uV in the budget's case below. The first point of
+   a .dc sweep ignores .nodeset, so the line and load grid is run as separate
+   operating points. No mismatch run then fell back to the transient
+   (schematic, 38ea660); the supply-good detectors brought the fallback
+   back, see below.
 
 Budget's line shift on the transient fallback
    In the CI run at 752b20c the budget's line row read 1.321 at ff_hot
@@ -720,7 +722,15 @@ Operating point of the trim in mismatch samples
    With the detector that compares the divided supply with the reference,
    in the CI run at 1879727, 3 of the 150 sampled runs failed every try,
    again at the search's first point (tt sample 10, ss_cold sample 1,
-   ff_cold sample 17); 15 needed a second try and 6 a third.
+   ff_cold sample 17); 15 needed a second try and 6 a third. Each of the
+   three converged from its last try's nodesets with both supply-good holds
+   set to VSS, as the budget's deck does (below). With the holds set on
+   every try, ss_cold sample 4 and ff_cold sample 11 failed instead (signoff
+   sim of trim, schematic, before the commit of the bench), so the holds are
+   a fourth try after the other three. The dc testbench, which runs both
+   channels in the good state, sets the holds too: its runs that fell back
+   to the transient operating point went from 22 to 15 of 155 in the same
+   signoff sim, with every dc row met.
 
    The retries of the trim bench stand in for an operating point of qr_rx
    that converges from any start; they are a testbench's measure, not the

@@ -207,9 +207,9 @@ def test_the_last_failed_run_raises(tmp_path, monkeypatch):
         trim.run(where, STANDIN, vtap="xdut.vtap")
 
 
-def test_nodesets_at_the_corner_then_at_the_trim_then_none():
+def test_nodesets_at_the_corner_then_at_the_trim_then_none_then_the_holds():
     cold = trim.nodesets(-40, 1.7)
-    assert len(cold) == 3 and cold[-1] == trim.OUTPUTS
+    assert len(cold) == 4 and cold[2] == trim.OUTPUTS and cold[-1] == trim.OUTPUTS + trim.HOLDS
     assert "xopen.a)=0.877" in cold[0] and "xopen.a)=0.750" in cold[1]
     # at the trim's own conditions the first two are one
-    assert len(trim.nodesets(trim.TRIM_TEMP, trim.TRIM_SUPPLY)) == 2
+    assert len(trim.nodesets(trim.TRIM_TEMP, trim.TRIM_SUPPLY)) == 3
