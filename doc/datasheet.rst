@@ -337,16 +337,6 @@ Not run or not met
 
 These checks are not run, or these targets are missed:
 
-- The trimmed accuracy of both outputs over line, load and the 30 mismatch
-  samples (``trim_accuracy_low``, ``trim_accuracy_high``,
-  ``la_trim_accuracy_low``, ``la_trim_accuracy_high``) and the code margin
-  (``trim_code_margin``) are not measured: the operating point of the whole
-  receiver supply with both channels on fails in some mismatch samples, so
-  those trim runs give no figures. The trim at every corner without
-  mismatch (``ref_function``) is met. The rows stand in
-  ``signoff/pending``, and ``doc/design_notes.rst`` records the three
-  changes tried.
-
 - Antenna and density rules are not run on the drawn core. The DRC check of
   the sign-off tool runs the kit's KLayout deck with the antenna rules
   aside, and density is met by the chip's fill, not by a block.
@@ -391,7 +381,8 @@ These checks are not run, or these targets are missed:
   samples, and rxstart on the whole receiver supply. The testbenches of the
   reference's blocks, of the LA channel's own loop and of the control port
   run at the five locked corners only. In the run at 06ae436 recorded in
-  ``doc/crossings.rst`` no row was missed, both outputs of qr_rx started at
+  ``doc/crossings.rst`` (qr_core extracted, the other blocks from their
+  schematics) no row was missed, both outputs of qr_rx started at
   every crossing, and PSRR at 100 kHz was 26.5 dB at its worst crossing
   (ff_hot_wcs). Skewed MOS corners (sf, fs), the other supply end, split
   passives, the model and budget testbenches and the accuracy rows are left

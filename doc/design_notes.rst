@@ -730,7 +730,9 @@ Operating point of the trim in mismatch samples
    a fourth try after the other three. The dc testbench, which runs both
    channels in the good state, sets the holds too: its runs that fell back
    to the transient operating point went from 22 to 15 of 155 in the same
-   signoff sim, with every dc row met.
+   signoff sim, with every dc row met. In the CI run at 005d3bb every one
+   of the 150 sampled trim runs gave figures (15 needed a second try, 7 a
+   third and 2 the fourth), and the five sampled trim rows were met.
 
    The retries of the trim bench stand in for an operating point of qr_rx
    that converges from any start; they are a testbench's measure, not the

@@ -32,28 +32,28 @@ port on the chip's 1.2 V digital supply.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 at commit 1879727
+Every figure below comes from the CI run of 2026-12-27 at commit 005d3bb
 (`bash .ci/run` in a fresh clone with an empty HOME, which calls `signoff run`
-on `signoff/quietrail.toml` and `signoff/quietrail_core.toml`). It took 49
-minutes on eight cores (2966 s), 47 of them in the regulator's spec check.
-The core's configuration ended SIGNOFF PASS. The regulator's ended SIGNOFF
-OPEN: every row that fails stands in `signoff/pending`, and the only such
-rows are the trim's five sampled rows, whose runs give no figures in the 3
-of 150 mismatch samples where the operating point of the whole receiver
-supply fails (see Not run or not met). Its faults check caught 12 of 12 planted
-faults, and the core's 1 of 1. The runs are at the five corners of the
-specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
-105 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V, 105 C), with the passives
-and bipolars at their matching worst or best case and DVDD at 1.2, 1.08 and
-1.32 V; the level shifters' rows also run DVDD at both ends at every corner.
-The table is printed by `doc/results.py --markdown` from the reports of that
-run, and the datasheet (`doc/datasheet.rst`) holds the same table. In the
-Source column, "extracted" means that qr_core ran as the netlist extracted
-from its layout (capacitance only), while the other blocks ran from their
-schematics with estimated wire loads between them. "schematic" marks benches
-that hold no drawn cell; the control register's rows, so marked, come from
-Icarus and the OpenROAD flow. "model" is the Verilog-A model with its
-parameters extracted at the same corner.
+on `signoff/quietrail.toml` and `signoff/quietrail_core.toml`). Its
+regulator's configuration took 59 minutes on eight cores (3532 s), 57 of them
+in the spec check. Every row was met, trim's five sampled rows among them, and
+its faults check caught 12 of 12 planted faults; it ended SIGNOFF FAIL only
+because those five rows still stood in `signoff/pending`, where nothing failed
+under them; they are no longer listed there. The run stopped before the
+core's configuration, so that was run by hand in the same clone (`signoff run
+signoff/quietrail_core.toml`): SIGNOFF PASS, with its fault caught. The runs
+are at the five corners of the specification: tt (1.8 V, 27 C), ss_cold (1.7
+V, -40 C), ss_hot (1.7 V, 105 C), ff_cold (1.9 V, -40 C) and ff_hot (1.9 V,
+105 C), with the passives and bipolars at their matching worst or best case
+and DVDD at 1.2, 1.08 and 1.32 V; the level shifters' rows also run DVDD at
+both ends at every corner. The table is printed by `doc/results.py --markdown`
+from the reports of that run, and the datasheet (`doc/datasheet.rst`) holds
+the same table. In the Source column, "extracted" means that qr_core ran as
+the netlist extracted from its layout (capacitance only), while the other
+blocks ran from their schematics with estimated wire loads between them.
+"schematic" marks benches that hold no drawn cell; the control register's
+rows, so marked, come from Icarus and the OpenROAD flow. "model" is the
+Verilog-A model with its parameters extracted at the same corner.
 
 | Row | Limit | Worst | Corner | Range | Source |
 |---|---|---|---|---|---|
@@ -109,9 +109,9 @@ parameters extracted at the same corner.
 | Bandgap loop testbench operating point, VTAP | 0.95 to 1.05 V | 0.9950 V | ss_cold | 0.9950 to 1.0015 | schematic |
 | Bandgap supply testbench operating point, VTAP | 0.95 to 1.05 V | 0.9950 V | ss_cold | 0.9950 to 1.0015 | schematic |
 | Reference supply current, EN low | <= 0.1 uA | 0.0018 uA | ff_hot | 0.0000 to 0.0018 | schematic |
-| Trimmed lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | not measured |  |  | not run |
-| Trimmed highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | not measured |  |  | not run |
-| Trim codes left to the nearer end of the range (30 seeds) | >= 2 | not measured |  |  | not run |
+| Trimmed lowest output over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1952 V | ff_hot |  | extracted |
+| Trimmed highest output over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2034 V | ss_hot |  | extracted |
+| Trim codes left to the nearer end of the range (30 seeds) | >= 2 | 16 | ff_cold |  | extracted |
 | Output noise, 10 kHz to 10 MHz, 3 mA, internal reference | <= 200 uVrms | 48.7 uVrms | ff_hot | 33.9 to 48.7 | extracted |
 | PSRR at DC, 3 mA, internal reference | >= 50 dB | 57.5 dB | ss_hot | 57.5 to 64.1 | extracted |
 | PSRR at 100 kHz, 3 mA, internal reference | >= 20 dB | 26.6 dB | ss_hot | 26.6 to 33.7 | extracted |
@@ -119,8 +119,8 @@ parameters extracted at the same corner.
 | Internal-reference PSRR testbench operating point, output | 1.1 to 1.3 V | 1.1945 V | ss_cold | 1.1945 to 1.2027 | extracted |
 | Lowest OUTLA over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1980 V | ss_cold |  | extracted |
 | Highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2062 V | ff_hot |  | extracted |
-| Trimmed lowest OUTLA over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | not measured |  |  | not run |
-| Trimmed highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | not measured |  |  | not run |
+| Trimmed lowest OUTLA over line and load, mean - 3 sigma (30 seeds) | >= 1.176 V | 1.1920 V | ff_hot |  | extracted |
+| Trimmed highest OUTLA over line and load, mean + 3 sigma (30 seeds) | <= 1.224 V | 1.2059 V | ss_hot |  | extracted |
 | Peak of OUT, 10 us supply ramp | <= 1.26 V | 1.2024 V | ff_hot | 1.2013 to 1.2024 | extracted |
 | Peak of OUTLA, 10 us supply ramp | <= 1.26 V | 1.2027 V | ff_hot | 1.2014 to 1.2027 | extracted |
 | Peak of OUT, 1 ms supply ramp | <= 1.26 V | 1.2024 V | ff_hot | 1.1985 to 1.2024 | extracted |
@@ -192,30 +192,15 @@ each, ls 10, fourteen other testbenches at the five corners, and rxcosim, ctrl
 and flow once), and the core's 150 (corestart, 30 samples at five corners).
 The longest single runs are rxcosim (4 minutes), rxstart (3.5 minutes a
 corner) and bgrmin (2 minutes a sample). A trim run whose operating point
-fails is repeated with other nodesets, up to three tries of about a minute
-each (two at tt, where the corner's temperature is the trim's): in the CI run
-at 1879727, 15 of the 150 sampled runs needed a second try, 6 a third, and 3
-failed every try.
+fails is repeated with other nodesets, up to four tries of about a minute
+each (three at tt, where the corner's temperature is the trim's): in the CI
+run at 005d3bb, 15 of the 150 sampled runs needed a second try, 7 a third
+and 2 a fourth, and every run gave figures.
 
 ### Not run or not met
 
 These checks are not run, or these targets are missed:
 
-- The trimmed accuracy of both outputs over line, load and the 30 mismatch
-  samples (`trim_accuracy_low`, `trim_accuracy_high`, `la_trim_accuracy_low`,
-  `la_trim_accuracy_high`) and the trim's code margin (`trim_code_margin`)
-  are not measured. The operating point of the whole receiver supply with
-  both channels on still fails in some mismatch samples: in the CI run at
-  1879727, 3 of the 150 sampled trim runs (tt sample 10, ss_cold sample 1,
-  ff_cold sample 17) failed every try of nodesets at the code search's first
-  point, in gmin and source stepping, and gave no figures (5 of 150 in the
-  CI run at f356952, 35 of 150 at 295416c). The trim at every corner without
-  mismatch (`ref_function`) passes. The trim bench reaches every code and
-  grid point by continuation, and the supply-good detector is drawn so that
-  gmin stepping moves its weak nodes towards good; a device added to the
-  netlist moves every later mismatch draw, so the failing samples change
-  from run to run. The rows stand in `signoff/pending`;
-  `doc/design_notes.rst` records what was tried.
 - Antenna and density rules are not run on the drawn core. signoff's DRC
   check runs the kit's KLayout deck with the antenna rules aside, and
   density is met by the chip's fill, not by a block.
@@ -279,7 +264,8 @@ These checks are not run, or these targets are missed:
   mismatch samples, and rxstart on the whole receiver supply. The
   testbenches of the reference's blocks, of the LA channel's own loop and of
   the control port run at the five locked corners only. In the run at
-  06ae436 recorded in `doc/crossings.rst` no row was missed: the supply-good
+  06ae436 recorded in `doc/crossings.rst` (qr_core extracted, the other
+  blocks from their schematics) no row was missed: the supply-good
   detector's rising trip read 1.499 V at every crossing (1.485 to 1.517 V
   over the samples), both outputs of qr_rx started at every crossing, and
   PSRR at 100 kHz was 26.5 dB at its worst crossing
